@@ -1,0 +1,45 @@
+* KOSBAL servo loop bench
+* ----------------------------------------------------------------------
+* servo.sp  csd servo loop gain by Tian's method
+* ----------------------------------------------------------------------
+
+.include io_leaves.spice
+
+.param vdd=1.2
+Vdd    vdd   0     {vdd}
+Vsrc   src   0     dc 0
+
+* probe between the OTA output (vb4s) and the core's M4 bias input (vb4)
+Vtian  vb4   vb4s  dc 0 ac 0
+Itian  0     vb4   dc 0 ac 0
+
+.control
+op
+let csd_err_mv = (v(csd) - v(vdd) / 2) * 1e3
+print csd_err_mv
+
+* voltage injection
+alter vtian acmag=1
+alter itian acmag=0
+ac dec 20 1e3 1e9
+let tv = -v(vb4s) / v(vb4)
+
+* current injection
+alter vtian acmag=0
+alter itian acmag=1
+ac dec 20 1e3 1e9
+let iy = i(vtian)
+let ti = iy / (1 - iy)
+
+let loop   = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let loopdb = db(loop)
+let phase  = 180 / pi * cph(loop)
+meas ac lg_db   find loopdb at=1e3
+meas ac ugf     when loopdb=0 fall=1
+meas ac ph_ugf  find phase at=ugf
+let pm_deg  = 180 + ph_ugf
+let ugf_mhz = ugf / 1e6
+print pm_deg ugf_mhz
+.endc
+
+.end

@@ -1,0 +1,66 @@
+# ------------------------------------------------------------
+# noise.py  Noise figure from ngspice noise densities
+# ------------------------------------------------------------
+
+import numpy as np
+
+BOLTZMANN          = 1.380649e-23
+REFERENCE_KELVIN   = 290.0
+SOURCE_RESISTANCE  = 50.0
+
+UNIT_AMPLITUDE     = "V/sqrt(Hz)"
+UNIT_POWER         = "V^2/Hz"
+
+
+def noise_figure_db(added_density, unit, source_resistance=SOURCE_RESISTANCE):
+    """Noise figure in dB from the input-referred added noise density.
+
+    The density is referred to the EMF of a noiseless source resistor, so
+    the source resistor's own noise must not be part of it.  `unit` is
+    "V/sqrt(Hz)" (as ngspice prints inoise_spectrum) or "V^2/Hz".
+    Returns a float for a scalar and an array for an array.
+    """
+    added = _power_density(added_density, unit, "input noise density")
+    resistance = _positive_scalar(source_resistance, "source resistance")
+    source = 4.0 * BOLTZMANN * REFERENCE_KELVIN * resistance
+    figure = 10.0 * np.log10(1.0 + added / source)
+    return float(figure) if figure.ndim == 0 else figure
+
+
+def noise_figure_from_output_db(output_density, power_gain, unit,
+                                source_resistance=SOURCE_RESISTANCE):
+    """Noise figure in dB from the added output noise density.
+
+    `power_gain` is |H|^2, the squared magnitude of the voltage transfer
+    from the source EMF to the output, and the output density must exclude
+    the source resistor's contribution.
+    """
+    output = _power_density(output_density, unit, "output noise density")
+    gain = np.asarray(power_gain, dtype=float)
+    if not np.all(np.isfinite(gain)) or np.any(gain <= 0):
+        raise ValueError(f"power gain must be positive and finite, got {power_gain}")
+    return noise_figure_db(output / gain, UNIT_POWER, source_resistance)
+
+
+# ------------------------------------------------------------
+# Argument checks
+# ------------------------------------------------------------
+
+def _power_density(density, unit, name):
+    if unit not in (UNIT_AMPLITUDE, UNIT_POWER):
+        raise ValueError(f"unit must be {UNIT_AMPLITUDE!r} or {UNIT_POWER!r}, got {unit!r}")
+    density = np.asarray(density, dtype=float)
+    if density.size == 0:
+        raise ValueError(f"{name} is empty")
+    if np.any(np.isnan(density)) or np.any(np.isinf(density)):
+        raise ValueError(f"{name} contains NaN or infinite values")
+    if np.any(density < 0):
+        raise ValueError(f"{name} is negative ({density.min():g} {unit})")
+    return density**2 if unit == UNIT_AMPLITUDE else density
+
+
+def _positive_scalar(value, name):
+    value = float(value)
+    if not np.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be positive and finite, got {value:g}")
+    return value

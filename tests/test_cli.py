@@ -1,0 +1,334 @@
+# ------------------------------------------------------------
+# test_cli.py  Bench post commands on synthetic wrdata files
+# ------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.cli import main
+from synthetic import dbm_from_emf, emf_amplitude, jittered_time, write_wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
+
+F1      = 1.0e9
+F2      = 1.1e9
+BLOCKER = 1.7e9
+
+LINEAR  = 0.02
+CUBIC   = -0.0667
+SQUARE  = 0.00316
+
+
+def tone(time, amplitude, frequency, phase=0.0):
+    return amplitude * np.cos(2 * np.pi * frequency * time + phase)
+
+
+def run(argv, capsys):
+    code = main(argv)
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures, captured.err
+
+
+@pytest.fixture
+def signoff_dir(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+# ------------------------------------------------------------
+# tran-gain
+# ------------------------------------------------------------
+
+def write_balun(folder, sign_n=-1.0):
+    time = jittered_time(20e-9, 2e-12)
+    current_p = tone(time, 12e-3, F1, 0.4)
+    current_n = sign_n * tone(time, 10e-3, F1, 0.4)
+    return write_wrdata(folder / "tran.txt", time, current_p, current_n)
+
+
+def test_tran_gain_antiphase_outputs_add(signoff_dir, capsys):
+    write_balun(signoff_dir)
+
+    code, figures, _ = run(
+        ["tran-gain", "tran.txt", "--freq", "1g", "--vemf", "1", "--start", "5n",
+         "--periods", "10"],
+        capsys,
+    )
+
+    assert code == 0
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(2.2), abs=1e-3)
+    assert figures["imbalance_db"] == pytest.approx(20 * math.log10(1.2), abs=1e-3)
+
+
+def test_tran_gain_in_phase_outputs_subtract(signoff_dir, capsys):
+    write_balun(signoff_dir, sign_n=1.0)
+
+    code, figures, _ = run(
+        ["tran-gain", "tran.txt", "--freq", "1e9", "--vemf", "0.5", "--start", "5e-9",
+         "--periods", "10"],
+        capsys,
+    )
+
+    assert code == 0
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.4), abs=1e-3)
+
+
+# ------------------------------------------------------------
+# blocker
+# ------------------------------------------------------------
+
+def write_blocked(folder, settling):
+    time = jittered_time(40e-9, 2e-12)
+    envelope = 1.0 + settling * np.exp(-time / 5e-9)
+    current_p = tone(time, 10e-3, F1) * envelope + tone(time, 40e-3, BLOCKER)
+    current_n = -tone(time, 9e-3, F1) - tone(time, 38e-3, BLOCKER, 0.2)
+    return write_wrdata(folder / "blocker.txt", time, current_p, current_n)
+
+
+BLOCKER_ARGS = ["blocker", "blocker.txt", "--freq", "1g", "--base", "100meg",
+                "--starts", "10n", "30n", "--length", "10n"]
+
+
+def test_blocker_settled(signoff_dir, capsys):
+    write_blocked(signoff_dir, settling=0.0)
+
+    code, figures, error = run(BLOCKER_ARGS, capsys)
+
+    assert code == 0, error
+    assert figures["imbalance_db"] == pytest.approx(20 * math.log10(10 / 9), abs=1e-3)
+    assert figures["window_delta_db"] < 1e-3
+
+
+def test_blocker_not_settled_prints_then_fails(signoff_dir, capsys):
+    write_blocked(signoff_dir, settling=0.3)
+
+    code, figures, error = run(BLOCKER_ARGS, capsys)
+
+    assert code != 0
+    assert figures["window_delta_db"] > 0.05
+    assert "not settled" in error
+
+
+def test_blocker_window_outside_data(signoff_dir, capsys):
+    write_blocked(signoff_dir, settling=0.0)
+    argv = BLOCKER_ARGS[:-4] + ["10n", "35n", "--length", "10n"]
+
+    code, figures, error = run(argv, capsys)
+
+    assert code != 0
+    assert figures == {}
+    assert "outside the data" in error
+
+
+def test_blocker_length_off_base_periods(signoff_dir, capsys):
+    write_blocked(signoff_dir, settling=0.0)
+    argv = BLOCKER_ARGS[:-1] + ["15n"]
+
+    code, figures, error = run(argv, capsys)
+
+    assert code != 0
+    assert figures == {}
+    assert "whole number" in error
+
+
+# ------------------------------------------------------------
+# twotone
+# ------------------------------------------------------------
+
+def write_cubic(folder, dbm):
+    time = jittered_time(20e-9, 2e-12)
+    drive = emf_amplitude(dbm) * (tone(time, 1.0, F1) + tone(time, 1.0, F2))
+    odd = LINEAR * drive + CUBIC * drive**3
+    name = f"twotone_{-dbm:.0f}.txt"
+    write_wrdata(folder / name, time, odd, -odd + SQUARE * drive**2)
+    return name
+
+
+def write_sidebands(folder, dbm, lower, upper):
+    time = jittered_time(20e-9, 2e-12)
+    amplitude = emf_amplitude(dbm)
+    output = (
+        tone(time, LINEAR * amplitude, F1)
+        + tone(time, LINEAR * amplitude, F2)
+        + tone(time, lower * amplitude**3, 2 * F1 - F2)
+        + tone(time, upper * amplitude**3, 2 * F2 - F1)
+    )
+    product = tone(time, SQUARE * amplitude**2, F1 + F2)
+    name = f"sidebands_{-dbm:.0f}.txt"
+    write_wrdata(folder / name, time, output, -output + product)
+    return name
+
+
+def twotone_args(files, levels):
+    return (
+        ["twotone", *files, "--pin", *[str(level) for level in levels],
+         "--f1", "1g", "--f2", "1.1g", "--start", "10n", "--base", "100meg"]
+    )
+
+
+def test_twotone_cubic_matches_closed_form(signoff_dir, capsys):
+    levels = [-40.0, -35.0]
+    files = [write_cubic(signoff_dir, level) for level in levels]
+
+    code, figures, error = run(twotone_args(files, levels), capsys)
+
+    assert code == 0, error
+    assert figures["iip3_dbm"] == pytest.approx(
+        dbm_from_emf(math.sqrt(4 / 3 * LINEAR / abs(CUBIC))), abs=0.02
+    )
+    assert figures["im3_slope"] == pytest.approx(3.0, abs=0.01)
+    assert figures["iip2_cs_dbm"] == pytest.approx(dbm_from_emf(LINEAR / SQUARE), abs=0.02)
+    assert figures["im2_cs_dbc"] == pytest.approx(
+        20 * math.log10(SQUARE * emf_amplitude(-35.0) / LINEAR), abs=0.02
+    )
+
+
+@pytest.mark.parametrize("lower, upper", [(0.1, 0.4), (0.4, 0.1)])
+def test_twotone_takes_worse_sideband(signoff_dir, capsys, lower, upper):
+    levels = [-40.0, -35.0]
+    files = [write_sidebands(signoff_dir, level, lower, upper) for level in levels]
+
+    code, figures, error = run(twotone_args(files, levels), capsys)
+
+    assert code == 0, error
+    assert figures["iip3_dbm"] == pytest.approx(
+        dbm_from_emf(math.sqrt(LINEAR / 0.4)), abs=0.01
+    )
+
+
+def test_twotone_levels_in_either_file_order(signoff_dir, capsys):
+    levels = [-35.0, -40.0]
+    files = [write_cubic(signoff_dir, level) for level in levels]
+
+    code, figures, error = run(twotone_args(files, levels), capsys)
+
+    assert code == 0, error
+    assert figures["im2_cs_dbc"] == pytest.approx(
+        20 * math.log10(SQUARE * emf_amplitude(-35.0) / LINEAR), abs=0.02
+    )
+
+
+def test_twotone_one_level_is_refused(signoff_dir, capsys):
+    files = [write_cubic(signoff_dir, -40.0)]
+
+    code, figures, error = run(twotone_args(files, [-40.0]), capsys)
+
+    assert code != 0
+    assert figures == {}
+    assert "at least 2 input levels" in error
+
+
+def test_twotone_compressed_levels_are_refused(signoff_dir, capsys):
+    levels = [-5.0, 0.0]
+    files = [write_cubic(signoff_dir, level) for level in levels]
+
+    code, figures, error = run(twotone_args(files, levels), capsys)
+
+    assert code != 0
+    assert figures == {}
+    assert "small-signal" in error
+
+
+# ------------------------------------------------------------
+# Files, folders and arguments
+# ------------------------------------------------------------
+
+def test_missing_file_names_the_file(signoff_dir, capsys):
+    code, figures, error = run(
+        ["tran-gain", "absent.txt", "--freq", "1g", "--vemf", "1", "--start", "5n",
+         "--periods", "10"],
+        capsys,
+    )
+
+    assert code != 0
+    assert figures == {}
+    assert "absent.txt: file not found" in error
+
+
+def test_relative_file_needs_a_folder(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+
+    code, _, error = run(
+        ["tran-gain", "tran.txt", "--freq", "1g", "--vemf", "1", "--start", "5n",
+         "--periods", "10"],
+        capsys,
+    )
+
+    assert code != 0
+    assert "SIGNOFF_DIR" in error
+
+
+def test_unit_suffix_is_refused(signoff_dir, capsys):
+    with pytest.raises(SystemExit) as exit_info:
+        main(["tran-gain", "tran.txt", "--freq", "1GHz", "--vemf", "1", "--start", "5n",
+              "--periods", "10"])
+
+    assert exit_info.value.code != 0
+    assert "not a number" in capsys.readouterr().err
+
+
+def test_module_entry_point_with_dir_option(tmp_path):
+    write_balun(tmp_path)
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+
+    result = subprocess.run(
+        [sys.executable, "-m", "measure", "tran-gain", "--dir", str(tmp_path), "tran.txt",
+         "--freq", "1g", "--vemf", "1", "--start", "5n", "--periods", "10"],
+        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60,
+    )
+
+    assert result.returncode == 0, result.stderr
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    gain = float(result.stdout.splitlines()[0].split(" = ")[1])
+    assert names == ["gain_db", "imbalance_db"]
+    assert gain == pytest.approx(20 * math.log10(2.2), abs=1e-3)
+
+
+# ------------------------------------------------------------
+# noise
+# ------------------------------------------------------------
+
+def write_noise(folder, densities, frequencies=(0.5e9, 1.0e9, 2.0e9)):
+    path = folder / "noise.txt"
+    path.write_text("".join(f" {f:.10e}  {d:.10e} \n" for f, d in zip(frequencies, densities)))
+    return path
+
+
+def test_noise_equal_to_source_gives_3db(signoff_dir, capsys):
+    source = math.sqrt(4 * 1.380649e-23 * 290 * 50)
+    write_noise(signoff_dir, [2 * source, source, 0.5 * source])
+    code, figures, _ = run(["noise", "noise.txt", "--freq", "1e9"], capsys)
+    assert code == 0
+    assert figures["nf_db"] == pytest.approx(3.0103, abs=1e-3)
+
+
+def test_noise_interpolates_between_points(signoff_dir, capsys):
+    source = math.sqrt(4 * 1.380649e-23 * 290 * 50)
+    write_noise(signoff_dir, [source, 4 * source], frequencies=(0.5e9, 2.0e9))
+    code, figures, _ = run(["noise", "noise.txt", "--freq", "1e9"], capsys)
+    assert code == 0
+    assert figures["nf_db"] == pytest.approx(10 * math.log10(5), abs=1e-3)
+
+
+def test_noise_outside_sweep_is_refused(signoff_dir, capsys):
+    write_noise(signoff_dir, [1e-9, 1e-9, 1e-9])
+    code, figures, error = run(["noise", "noise.txt", "--freq", "5e9"], capsys)
+    assert code == 1 and not figures
+    assert "outside the sweep" in error
+
+
+def test_noise_two_vectors_are_refused(signoff_dir, capsys):
+    (signoff_dir / "noise.txt").write_text(" 1e9 1e-9 1e9 2e-9 \n 2e9 1e-9 2e9 2e-9 \n")
+    code, figures, error = run(["noise", "noise.txt", "--freq", "1e9"], capsys)
+    assert code == 1 and not figures
+    assert "expected 1 vector" in error
