@@ -21,6 +21,6 @@ Cloadn outn  0     250f
 Iref   vdd   iref  20u
 Rref   vdd   iref  1meg
 
-xcore  rfin outp outn vg1 vg2 vb3 vb4 csd vdd 0  lna_core
-xbias  iref vg1 vg2 vb3 vb4r ibn vdd 0           replica_bias
-xservo csd vb4r ibn vb4s vdd 0                   servo_ota
+xcore  rfin outp outn vg1 vg2 vb3 vb4 csd s1r s2r vdd 0  lna_core
+xbias  iref vg1 vg2 vb3 vb4r ibn s1r s2r vdd 0         replica_bias
+xservo csd vb4r ibn vb4s vdd 0                          servo_ota
