@@ -13,14 +13,13 @@ Vdd    vdd   0     {vdd}
 Vsrc   src   blk   dc 0 sin(0 6.325m 1e9)
 Vblk   blk   0     dc 0 sin(0 0.2 1.7e9)
 
-* The slowest bias time constant is the closed servo loop, 140 ns at
-* ss_hot and ff_hot (1.15 MHz crossover). The blocker is held for five
-* times 150 ns before the first window, and the second window follows
-* one time constant later, so a drift that is still running shows up
-* as a difference between the two.
+* The slowest bias node under the blocker is the M4 gate, which settles
+* with a time constant of up to 330 ns. The first window starts after
+* five of those, and the second one more later, so a drift that is
+* still running shows up as a difference between the two.
 .control
 save i(vprobp) i(vprobn)
-tran 10p 910n 740n
+tran 10p 2060n 1690n
 wrdata blocker.txt i(vprobp) i(vprobn)
 .endc
 

@@ -1,3 +1,7 @@
+.. ----------------------------------------------------------------------
+.. characterisation.rst  CG device sweeps at the split-source bias
+.. ----------------------------------------------------------------------
+
 =================================
 KOSBAL CG Device Characterisation
 =================================

@@ -68,8 +68,9 @@ with estimated wire loads) in the sign-off run named in the README.
      - major
      - Replica copies of about 0.33 um2 give a sigma of imbalance near
        0.33 dB, and one of 30 samples may exceed 1 dB.
-     - CG replicas at 1/10 with 10 times the source resistor, the M3
-       replica at 1/3, replica current 0.67 mA.
+     - CG replicas at 1/30 with 30 times the source resistor, the M3
+       replica at 1/3, replica current 0.6 mA. The 30 samples give a
+       standard deviation of 0.095 dB.
      - balance_mismatch row, 30 fixed seeds at tt.
    * - 7
      - major
@@ -90,8 +91,9 @@ with estimated wire loads) in the sign-off run named in the README.
      - major
      - The DC block, the CS gate networks and the servo outlast a 15 ns
        blocker run, so the bench reads a drifting transient.
-     - The blocker bench waits 750 ns, five times the slowest bias time
-       constant, and compares two 10 ns windows 150 ns apart.
+     - The blocker bench waits 1.7 us, five times the slowest bias time
+       constant under the blocker, and compares two 10 ns windows 350 ns
+       apart.
      - blocker_imbalance row. The measurement exits non-zero when
        window_delta_db exceeds 0.05 dB.
    * - 10
@@ -99,14 +101,15 @@ with estimated wire loads) in the sign-off run named in the README.
      - Each CG device's rectified blocker current flows through its own
        source resistor. rfin rises and s2 falls, and the CG path
        compresses while the CS path holds.
-     - See section 4 of the design note for the tracking runs and the
-       choice made.
+     - The replica sources of M1 and M2 are tied to rfin and s2 through
+       RT1 and RT2, so vg1 and vg2 follow the self-bias. The tracking runs
+       are in section 4 of the design note.
      - blocker_imbalance row at every corner.
    * - 11
      - major
      - With RS = RD = 588 ohm at 0.6 mA, the noise figure reaches 5.9 to
        6.2 dB at 105 C.
-     - RS = RD of about 900 ohm at 0.41 to 0.46 mA.
+     - RS = RD of about 900 ohm at 0.44 and 0.46 mA.
      - nf row at every corner, worst at ss_hot.
    * - 12
      - major
@@ -147,7 +150,7 @@ shortest bench that shows it.
      - M4 widened against M3 until the f1 + f2 product of the CS output
        was lowest (section 5 of the design note).
      - The twotone bench prints iip2_cs_dbm and im2_cs_dbc at every corner,
-       and a project goal holds iip2_cs_dbm at +16 dBm or more.
+       and the project's own row iip2_cs holds it at +16 dBm or more.
    * - 15
      - major
      - Once lna_core is drawn, the schematic rows would run without the
@@ -161,8 +164,10 @@ shortest bench that shows it.
      - major
      - A settling check with two adjacent windows passes while a slow bias
        filter is still moving.
-     - The slowest bias time constant is the closed servo loop, at most
-       145 ns (lowest crossover 1.1 MHz). The first window is at 750 ns and
-       the second 150 ns later. The CS gates take no DC from the CG
-       sources, so there is no slower filter.
-     - blocker bench, window_delta_db at every corner.
+     - The case held. Under the blocker the M4 gate settles with a time
+       constant of up to 330 ns, slower than the servo's small-signal
+       crossover suggests, and vb4 still moved 8 mV between the windows at
+       750 ns and 900 ns at ss_cold. The windows are now at 1.70 us and
+       2.05 us. The replica tracking of the CG sources settles within
+       140 ns and is covered by the same wait.
+     - blocker bench, window_delta_db at every corner (0.000 dB).
