@@ -11,7 +11,8 @@ Vdd    vdd   0     {vdd}
 Vsrc   src   0     dc 0 ac 1
 
 .control
-ac dec 40 1e6 1e10
+* band and match on a 10 MHz grid that holds 0.4, 1.0 and 2.5 GHz
+ac lin 211 0.4e9 2.5e9
 
 * differential current gain, i_p and i_n out of the IP
 let ip     = i(vprobp)
@@ -20,12 +21,6 @@ let gain   = db(abs(ip - in) * 100)
 meas ac gain_1g_db  find gain at=1e9
 let dev    = abs(gain - gain_1g_db)
 meas ac band_dev_db max dev from=0.4e9 to=2.5e9
-let drop   = gain - gain_1g_db + 1
-meas ac f_low      when drop=0 rise=1
-meas ac f_high     when drop=0 fall=last
-let f_low_ghz  = f_low / 1e9
-let f_high_ghz = f_high / 1e9
-print f_low_ghz f_high_ghz
 
 * output balance
 let unbal  = db(abs(ip) / abs(in))
@@ -46,6 +41,15 @@ let cin    = imag(yin) / (2 * pi * frequency) * 1e12
 meas ac cin_pf find cin at=2.5e9
 let gin    = real(yin) * 1e3
 meas ac gin_1g_ms find gin at=1e9
+
+* 1 dB band edges on a wide sweep
+ac dec 40 1e6 1e10
+let drop   = db(abs(i(vprobp) - i(vprobn)) * 100) - ac1.gain_1g_db + 1
+meas ac f_low      when drop=0 rise=1
+meas ac f_high     when drop=0 fall=last
+let f_low_ghz  = f_low / 1e9
+let f_high_ghz = f_high / 1e9
+print f_low_ghz f_high_ghz
 .endc
 
 .end

@@ -18,9 +18,15 @@ Vblk   blk   0     dc 0 sin(0 0.2 1.7e9)
 * five of those, and the second one more later, so a drift that is
 * still running shows up as a difference between the two.
 .control
-save i(vprobp) i(vprobn)
+save i(vprobp) i(vprobn) v(rfin) v(xdut.xcore.d1) v(xdut.xcore.s2) v(xdut.xcore.d2)
 tran 10p 2060n 1690n
 wrdata blocker.txt i(vprobp) i(vprobn)
+
+* CG drain headroom in the second window
+let vds1 = v(xdut.xcore.d1) - v(rfin)
+let vsd2 = v(xdut.xcore.s2) - v(xdut.xcore.d2)
+meas tran vds1_min_v min vds1 from=2050n to=2060n
+meas tran vsd2_min_v min vsd2 from=2050n to=2060n
 .endc
 
 .end

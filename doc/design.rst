@@ -135,8 +135,11 @@ balance, and its blocker move stays near -1.4 dB, while the capacitance at
 ``rfin`` climbs to 0.96 pF at 400 um. CS width and CS gate DC taken from
 the low-passed ``s2`` moved the imbalance by less than 0.35 dB (see the
 failure notes). Tracking the CG sources in the replicas acts on the cause,
-and its cost is the noise of RT1 and RT2 (0.05 dB at 0.5, 0.37 dB at 0.9).
-At 0.8 with 1/30 replicas the noise cost is about 0.06 dB.
+and its cost is the noise of RT1 and RT2 (0.05 dB at 0.5, 0.37 dB at 0.9
+with 1/10 replicas). At 0.8 with 1/30 replicas RT1 and RT2 add about 0.02 dB
+at ss_hot. A tracking of 0.9 with 1/30 replicas brought the path moves to
+0.37 dB at tt but raised the noise figure at ss_hot to 5.45 dB, so 0.8 was
+kept.
 
 The budget asks the two paths to move within 0.5 dB of each other. The
 final design meets it only at ff_hot (0.39 dB); tt (0.60 dB) and ss_cold
@@ -218,8 +221,9 @@ Source-resistor drop       0.3 to 0.4 V  0.41 V              900 ohm for noise f
 Capacitance at rfin        0.65 pF       0.69 to 0.73 pF     M4's wider gate through C4, S11 still -11.0 dB or better
 Blocker path moves         0.5 dB        0.39 to 1.03 dB     see section 4
 Servo loop gain            25 to 30 dB   20.0 to 30.0 dB     ff_hot is lowest, csd error still 23 mV
-Noise figure at 105 C      5.3 dB        5.36 dB (ss_hot)    RT1 and RT2 add about 0.06 dB
+Noise figure at 105 C      5.3 dB        5.36 dB (ss_hot)    the first cut read 5.37 dB, M3 and M4 make most of it
 CS copy scale k            at most 3     M4 copy 1/8.6       the servo sets M4, so its copy only seeds vb4
+CG copy scale              at most 1/10  1/30                larger replica resistors let RT stay large for noise
 =========================  ============  ==================  ================================
 
 8. Bench run time

@@ -171,3 +171,98 @@ shortest bench that shows it.
        2.05 us. The replica tracking of the CG sources settles within
        140 ns and is covered by the same wait.
      - blocker bench, window_delta_db at every corner (0.000 dB).
+
+3. Review of the source tracking
+================================
+
+Tying the replica sources to the core sources changed the architecture,
+so the change was reviewed again against the specification and the plan,
+by calculation and by 15 simulations of the changed netlists. The findings
+are kept in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix taken
+     - Covered by
+   * - 17
+     - major
+     - The CG and CS paths still move 0.60 dB apart at tt and 1.04 dB at
+       ss_cold under the blocker, against the 0.5 dB budget. The row reads
+       0.68 dB at ss_cold only because the small-signal imbalance there is
+       +0.35 dB, of the opposite sign.
+     - None yet. A tracking of 0.9 brought the moves to 0.37 dB at tt and
+       about 0.6 dB at ss_cold, but raised the noise figure at ss_hot to
+       5.45 dB, 0.05 dB from the limit, so 0.8 was kept. Open and listed
+       as pending.
+     - blocker_imbalance row at every corner. The moves are in section 4
+       of the design note.
+   * - 18
+     - major
+     - Under the blocker at ss_cold, vg1 rises to 115 mV below vdd and vg2
+       falls to 96 mV, below the saturation voltages of the replica feeds
+       MP1 (158 mV) and MN1 (129 mV), and the replica currents drop 8 % and
+       7 %.
+     - None yet. Feeds four times wider from their own diodes still lost
+       5.5 % and 6.7 % at ss_cold, because vg1 then rose to 95 mV below
+       vdd, and were not kept. The fix needs headroom for the feeds and is
+       part of closing the corners. Open and listed as pending.
+     - blocker_imbalance row at the ss corners.
+   * - 19
+     - minor
+     - The tracking settles with a time constant of 105 to 127 ns and
+       slows the servo's recovery through C4, so the 750 ns wait was too
+       short.
+     - Already handled by the windows at 1.70 us and 2.05 us (finding 16).
+     - blocker bench, window_delta_db.
+   * - 20
+     - minor
+     - rfin rises 82 mV at ss_cold under the blocker, and the CG drain
+       voltage falls to 0.205 V on average, with an instantaneous minimum
+       of 0.087 V at ss_hot. No figure fails today.
+     - The blocker bench prints the smallest VDS1 and VSD2 of the second
+       window (vds1_min_v, vsd2_min_v). A headroom budget under the
+       blocker is open and listed as pending.
+     - blocker bench at every corner.
+   * - 21
+     - minor
+     - Budgets of the plan are broken as written. CG copies are 1/30
+       (budget 1/10), M4's copy is 1/8.6, and the tracking doubles the CG
+       current spread to 1.5 to 1.9 %.
+     - Recorded in section 7 of the design note. The measured imbalance
+       spread stays within its budget.
+     - balance_mismatch row (standard deviation 0.095 dB).
+   * - 22
+     - minor
+     - The noise figure misses its budget, 4.55 dB at tt (4.5) and 5.36 dB
+       at ss_hot (5.3). M3 and M4 make 82 % of the added noise there, and
+       RT1 and RT2 add 0.02 dB.
+     - Recorded in section 7 of the design note. The first cut already
+       read 5.37 dB at ss_hot.
+     - nf row at every corner.
+   * - 23
+     - minor
+     - The rfin capacitance is 0.69 to 0.73 pF against the 0.65 pF budget.
+     - Recorded in section 7 of the design note. S11 stays at -10.6 dB or
+       better.
+     - ac bench, cin_pf and the s11 row.
+   * - 24
+     - minor
+     - The ac bench never sampled 2.5 GHz. Its last point in the band was
+       2.37 GHz, and at 2.5 GHz S11 at ss_hot is -10.63 dB where -10.98 dB
+       was reported.
+     - Fixed. Band, match and capacitance now come from a 10 MHz grid from
+       0.4 to 2.5 GHz, and the band edges from a separate wide sweep.
+     - ac bench, band and s11 rows.
+
+The review also worked through the points below and found them within
+budget. The DC loop gain of the tracking, taken with the loop broken at the
+CG gates, is 0.54 to 0.62 at every corner, with one operating point over a
+full gate sweep, so there is no second state at power-up. A 3-sigma offset
+of the M1 replica moves the imbalance by 0.18 dB and S11 by 0.09 dB. RF on
+the tracking taps is 2 % of the rfin swing, as the RT and CT divider
+predicts.
