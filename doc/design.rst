@@ -83,17 +83,18 @@ The choices made from it are the following.
   0.2 pF to ``rfin`` against 0.36 pF at 0.2 um (0.5 mA, ss_cold).
 - About 0.45 mA per CG device with RS = RD of about 900 ohm, so a drop of
   0.41 V. The characterisation recommends 0.5 mA and a 0.3 V drop (600 ohm)
-  for gate margin. That point gives a noise figure of 5.9 to 6.2 dB at 105 C
-  (design review, finding 11), so the larger resistors were kept and the
-  margin was checked in the whole circuit instead.
+  for gate margin. Resistors near 600 ohm give a noise figure of 5.9 to
+  6.2 dB at 105 C (design review, finding 11), so the larger resistors were
+  kept and the margin was checked in the whole circuit instead.
 - 180 um (60 fingers of 3 um) for both CG devices, which sets Re(Yin) at
   1 GHz to 20.2 mS at tt.
 
 The gate margins of the whole circuit at ss_cold, 1.14 V, are taken from
-the startup bench and from a scratch blocker run at ss_cold to 1.5 us. vg1 sits at
+the startup bench and from a scratch blocker run to 1.5 us. vg1 sits at
 0.966 V (174 mV below vdd) and vg2 at 0.148 V. Under the blocker vg1 rises
-to 1.026 V (114 mV) and vg2 falls to 0.096 V. Both stay clear of the 80 mV
-budget.
+to 1.026 V (114 mV below vdd) and vg2 falls to 0.096 V. Both stay clear of
+the 80 mV budget, but the replica feeds MP1 and MN1 leave saturation there
+(design review, finding 18).
 
 The CS pair was sized against the simulated CG output current. Its current
 sets the small-signal balance at 1 GHz, and the N/P width ratio sets its
@@ -111,8 +112,9 @@ grows a little at the same time.
 The runs of the core with RS1 and RS2 in place are summarised in the next
 table. The moves are the change of each output current at 1 GHz under the
 blocker against its small-signal value. The runs were scratch decks of 400
-ns with windows at 300 and 390 ns, except for the final design, which is
-taken from the sign-off run of section 6.
+ns with windows at 300 and 390 ns, except for the final design, whose
+moves were computed from the blocker waveforms of the sign-off run of
+section 6 and a 1 GHz ac run at the same corner.
 
 ======================================  =======  =======  =======  =========
 Variant                                 Corner   i_p      i_n      Imbalance
@@ -142,15 +144,17 @@ at ss_hot. A tracking of 0.9 with 1/30 replicas brought the path moves to
 kept.
 
 The budget asks the two paths to move within 0.5 dB of each other. The
-final design meets it only at ff_hot (0.39 dB); tt (0.60 dB) and ss_cold
-(1.03 dB) are above it. The row itself is met with margin at every corner,
+final design meets it only at ff_hot (0.39 dB), and tt (0.60 dB) and
+ss_cold (1.03 dB) are above it. The row itself is met with margin at every corner,
 because the small-signal balance was set a little towards ``outp`` at the
 cold corners, the side that the blocker pulls away from.
 
 The tracking is a positive DC feedback. ``rfin`` rises with M1's current
-and vg1 follows ``rfin``, with an estimated loop gain of about 0.7. Offsets between a
-core device and its replica are therefore amplified about three times. The
-30-seed balance run (section 6) includes this.
+and vg1 follows ``rfin``. With the loop broken at the CG gates its gain is
+0.54 to 0.62 at the five corners, with a single operating point over a full
+gate sweep. An offset between a core device and its replica therefore moves
+the gate about twice as far as without tracking. The 30-seed balance run
+(section 6) includes this.
 
 5. Second-order cancellation
 ============================
@@ -176,22 +180,26 @@ no cancellation at this current, as its own row ``iip2_cs``.
 6. Results
 ==========
 
-The figures below come from ``signoff run signoff/kosbal.toml`` on the
-xschem netlists with their wire-load estimates (schematic view), run on
-2026-12-23 for the commit that adds this note. No layout is drawn yet, so
-no figure is extracted. The next table lists every figure at every corner.
+The figures below come from ``signoff run signoff/kosbal.toml``, run by
+``.ci/run`` on a clean clone on 2026-12-23, on the xschem netlists with
+their wire-load estimates (schematic view). The netlists and testbenches
+have not changed since that run. No layout is drawn yet, so no figure is
+extracted. The next table lists every figure at every corner. The VDS1 row
+is the smallest instantaneous drain-source voltage of M1 in the blocker's
+second window.
 
 ========================  =======  =======  =======  =======  =======  ========
 Figure                    tt       ss_cold  ss_hot   ff_cold  ff_hot   Limit
 ========================  =======  =======  =======  =======  =======  ========
 Gain at 1 GHz (dB)        4.04     4.11     3.30     4.65     3.93
-Band deviation (dB)       0.30     0.32     0.34     0.26     0.27     1.0 max
-S11 worst (dB)            -11.7    -11.5    -11.0    -11.7    -12.0    -9 max
+Band deviation (dB)       0.34     0.36     0.38     0.30     0.31     1.0 max
+S11 worst (dB)            -11.4    -11.2    -10.6    -11.4    -11.6    -9 max
 rfin capacitance (pF)     0.705    0.728    0.701    0.721    0.686
 Imbalance at 1 GHz (dB)   0.06     0.35     0.20     0.02     0.02
 Noise figure (dB)         4.55     3.81     5.36     3.84     5.34     5.5 max
 Blocker imbalance (dB)    0.54     0.68     0.32     0.68     0.41     1.0 max
 Window delta (dB)         0.000    0.000    0.000    0.000    0.000    0.05 max
+VDS1 under blocker (V)    0.145    0.125    0.087    0.216    0.183
 IIP3 (dBm)                +7.0     +5.8     +5.8     +8.5     +7.8     -5 min
 CS output IIP2 (dBm)      +18.4    +17.2    +19.8    +16.5    +19.8    +16 min
 Servo phase margin (deg)  78.0     72.6     81.6     75.2     86.2     60 min
@@ -218,7 +226,7 @@ with the reason.
 Item                       Budget        Design              Reason
 =========================  ============  ==================  ================================
 Source-resistor drop       0.3 to 0.4 V  0.41 V              900 ohm for noise figure at 105 C
-Capacitance at rfin        0.65 pF       0.69 to 0.73 pF     M4's wider gate through C4, S11 still -11.0 dB or better
+Capacitance at rfin        0.65 pF       0.69 to 0.73 pF     M4's wider gate through C4, S11 still -10.6 dB or better
 Blocker path moves         0.5 dB        0.39 to 1.03 dB     see section 4
 Servo loop gain            25 to 30 dB   20.0 to 30.0 dB     ff_hot is lowest, csd error still 23 mV
 Noise figure at 105 C      5.3 dB        5.36 dB (ss_hot)    the first cut read 5.37 dB, M3 and M4 make most of it

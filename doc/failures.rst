@@ -18,8 +18,8 @@ decks outside the sign-off flow, and their folders were not kept.
 
 The first cut read 1.51 dB of imbalance at tt and 1.88 dB at ff_cold under
 the -10 dBm blocker, against the specification's 1 dB (``signoff run``,
-first whole run). The CG path lost 0.76 dB while the CS output rose by
-0.47 dB. Each CG device's rectified blocker current flows through its own
+first whole run). The CG path lost 0.87 dB while the CS output rose by
+0.47 dB (scratch run at tt, 400 ns). Each CG device's rectified blocker current flows through its own
 source resistor, which lifts rfin by about 36 mV and pulls s2 down by about
 32 mV, so VGS1 and VSG2 shrink and the CG path compresses. The CS gates take
 their DC through R3 and R4 and do not see this.
@@ -41,7 +41,8 @@ the core source by about 0.8 and vg1 and vg2 move with the self-bias. The
 replicas became 1/30 copies so that RT can stay large for noise, and the
 CG current was set a little above the 1/30 share so that the small-signal
 balance starts on the side the blocker pulls away from. The imbalance is
-now 0.32 to 0.69 dB over the corners, at a noise cost of about 0.06 dB.
+now 0.32 to 0.68 dB over the corners, and RT1 and RT2 add about 0.02 dB
+of noise figure at ss_hot.
 
 1.2 C0 outside the capacitor model's range
 ------------------------------------------

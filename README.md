@@ -35,13 +35,15 @@ schematics.
 
 Every figure below is from the schematic view (xschem netlists with estimated
 wire loads, no layout drawn yet), made by `signoff run signoff/kosbal.toml`
-on 2026-12-23 for the commit that last changed this table. The table gives the
-worst corner of each row.
+when `.ci/run` ran on a clean clone on 2026-12-23. The netlists and
+testbenches have not changed since. The table gives the worst corner of each
+row, and the run's verdict was `SIGNOFF OPEN`, with model_gain the one open
+item.
 
 | Row | Figure | Limit | Worst corner | View |
 |---|---|---|---|---|
-| band | 0.34 dB deviation over 0.4 to 2.5 GHz | at most 1.0 dB | ss_hot | schematic |
-| s11 | -10.98 dB | at most -9 dB | ss_hot | schematic |
+| band | 0.38 dB deviation over 0.4 to 2.5 GHz | at most 1.0 dB | ss_hot | schematic |
+| s11 | -10.63 dB | at most -9 dB | ss_hot | schematic |
 | nf | 5.36 dB at 1 GHz | at most 5.5 dB | ss_hot | schematic |
 | nf_stretch | 4.55 dB (missed) | at most 4.0 dB, tt | tt | schematic |
 | blocker_imbalance | 0.68 dB | at most 1.0 dB | ss_cold | schematic |
