@@ -25,7 +25,9 @@ def _models():
     return models
 
 
-def _run(tmp_path):
+@pytest.fixture(scope="module")
+def values(tmp_path_factory):
+    tmp_path = tmp_path_factory.mktemp("kit_noise")
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     models = _models()
@@ -35,21 +37,19 @@ def _run(tmp_path):
     (tmp_path / "run.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path,
                             capture_output=True, text=True, timeout=120)
-    values = dict(re.findall(r"^(\w+) = (\S+)", result.stdout, flags=re.M))
+    printed = dict(re.findall(r"^(\w+) = (\S+)", result.stdout, flags=re.M))
     for name in ("r_poly_ohm", "vn_poly", "vn_quiet"):
-        if name not in values:
+        if name not in printed:
             pytest.fail(f"ngspice printed no {name}:\n{result.stdout}\n{result.stderr}")
-    return {name: float(text) for name, text in values.items()}
+    return {name: float(text) for name, text in printed.items()}
 
 
-def test_rppd_noise_is_thermal(tmp_path):
-    values = _run(tmp_path)
+def test_rppd_noise_is_thermal(values):
     resistance = values["r_poly_ohm"]
     assert 800 < resistance < 1000
     expected = math.sqrt(4 * BOLTZMANN * 300.15 * resistance)
     assert values["vn_poly"] == pytest.approx(expected, rel=0.02)
 
 
-def test_noiseless_resistor_is_silent(tmp_path):
-    values = _run(tmp_path)
+def test_noiseless_resistor_is_silent(values):
     assert values["vn_quiet"] < 1e-3 * math.sqrt(4 * BOLTZMANN * 300.15 * 900)
