@@ -13,27 +13,28 @@ replica_bias.sch  Replica bias for the LNA core gates
 T {Pins} -560 -534 0 0 0.3 0.3 {}
 T {Bias mirrors} 0 -534 0 0 0.3 0.3 {}
 T {PMOS mirror diode} 220 -350 0 0 0.2 0.2 {}
-T {0.71x, 16 uA into M1R} 620 -350 0 0 0.2 0.2 {}
-T {17x, 0.40 mA into M3R} 1020 -350 0 0 0.2 0.2 {}
+T {7 uA into M1R, own mirror
+wide for a 0.1 V drop at ss_cold} 620 -350 0 0 0.2 0.2 {}
+T {21x, 0.42 mA into M3R} 1020 -350 0 0 0.2 0.2 {}
 T {iref diode
 L = 1 um for matching} 220 -140 0 0 0.2 0.2 {}
 T {1x, feeds the
 PMOS mirror} 620 -140 0 0 0.2 0.2 {}
-T {0.71x, 15 uA sink
+T {0.35x, 7 uA sink
 for M2R} 1020 -140 0 0 0.2 0.2 {}
-T {6x, 0.14 mA into M4R
+T {7.5x, 0.15 mA into M4R
 with the RO current} 1420 -140 0 0 0.2 0.2 {}
 T {0.5x, 10 uA
 OTA tail reference} 1820 -140 0 0 0.2 0.2 {}
 T {Replicas} 0 26 0 0 0.3 0.3 {}
-T {1/30 of M1, current a little
+T {1/60 of M1, current a little
 above its share centres the
 blocker imbalance} 220 240 0 0 0.2 0.2 {}
-T {30x RS1} 220 340 0 0 0.2 0.2 {}
-T {1/30 of M2, current a little
+T {60x RS1} 220 340 0 0 0.2 0.2 {}
+T {1/60 of M2, current a little
 above its share centres the
 blocker imbalance} 620 240 0 0 0.2 0.2 {}
-T {30x RS2} 620 150 0 0 0.2 0.2 {}
+T {60x RS2} 620 150 0 0 0.2 0.2 {}
 T {1/3 of M3, sets vb3} 1020 240 0 0 0.2 0.2 {}
 T {1/8.6 of M4, seeds vb4
 servo trims the rest} 1420 240 0 0 0.2 0.2 {}
@@ -129,7 +130,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 -120 0 0 {name=MN1
 l=1u
-w=5.65u
+w=2.825u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -137,7 +138,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -120 0 0 {name=MN2
 l=1u
-w=48u
+w=60u
 ng=12
 m=1
 model=sg13_lv_nmos
@@ -161,15 +162,15 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -330 0 0 {name=MP1
 l=1u
-w=11.31u
-ng=3
+w=40u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 -330 0 0 {name=MP2
 l=1u
-w=272u
+w=340u
 ng=68
 m=1
 model=sg13_lv_pmos
@@ -185,39 +186,39 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 260 0 0 {name=M1R
 l=0.13u
-w=6u
-ng=2
+w=3u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 80 350 0 0 {name=RS1R
 w=1u
-l=103.8u
+l=207.6u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=26.9k
+value=53.8k
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 260 0 0 {name=M2R
 l=0.13u
-w=6u
-ng=2
+w=3u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 480 170 0 0 {name=RS2R
 w=1u
-l=103.8u
+l=207.6u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=26.9k
+value=53.8k
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 260 0 0 {name=M3R
 l=0.13u
@@ -254,7 +255,7 @@ C {lab_pin.sym} 160 -330 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 -280 0 1 {name=l3 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 480 -380 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 560 -330 0 1 {name=l5 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 400 -330 0 0 {name=l6 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 400 -330 0 0 {name=l6 sig_type=std_logic lab=pb1}
 C {lab_pin.sym} 480 -280 0 1 {name=l7 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} 880 -380 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 960 -330 0 1 {name=l9 sig_type=std_logic lab=vdd}
@@ -297,3 +298,30 @@ C {lab_pin.sym} 80 470 0 1 {name=l45 sig_type=std_logic lab=s1r}
 C {lab_pin.sym} 80 570 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 470 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 570 0 1 {name=l48 sig_type=std_logic lab=s2r}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2060 -120 0 0 {name=MN3B
+l=1u
+w=2.825u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2080 -150 0 1 {name=l3bd sig_type=std_logic lab=pb1}
+C {lab_pin.sym} 2040 -120 0 0 {name=l3bg sig_type=std_logic lab=iref}
+C {lab_pin.sym} 2080 -90 0 1 {name=l3bs sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2080 -120 0 1 {name=l3bb sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2060 -330 0 0 {name=MP0B
+l=1u
+w=40u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2080 -300 0 1 {name=l0bd sig_type=std_logic lab=pb1}
+C {lab_pin.sym} 2040 -330 0 0 {name=l0bg sig_type=std_logic lab=pb1}
+C {lab_pin.sym} 2080 -360 0 1 {name=l0bs sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2080 -330 0 1 {name=l0bb sig_type=std_logic lab=vdd}
+T {M1R feed mirror
+keeps MP1 saturated
+under the blocker} 2220 -200 0 0 0.2 0.2 {}
