@@ -4,7 +4,7 @@
 
 CONFIG   := signoff/kosbal.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := ac noise servo power startup function blocker twotone balance
+BENCHES  := ac noise servo power startup function blocker twotone balance supply
 PYTHON   ?= python3
 
 .PHONY: all netlist results test signoff check clean

@@ -7,8 +7,9 @@ Rsrc   src   srcb  50    noisy=0
 Cblock srcb  rfin  100p
 Cpad   rfin  0     100f
 
-* mixer loads to a mid-supply virtual ground
-Emid   mid   0     vdd 0  0.5
+* Mixer loads to a mid-supply virtual ground. It is set from the vdd
+* parameter, not the vdd node, so that supply ripple stays off the loads.
+Vmid   mid   0     {vdd / 2}
 Rloadp outp  lp    25    noisy=0
 Vprobp lp    mid   0
 Cloadp outp  0     250f

@@ -10,7 +10,7 @@ Rsrc   src   srcb  50    noisy=0
 Cblock srcb  rfin  100p
 Cpad   rfin  0     100f
 
-Emid   mid   0     vdd 0  0.5
+Vmid   mid   0     {vdd / 2}
 Rloadp outp  lp    25    noisy=0
 Vprobp lp    mid   0
 Cloadp outp  0     250f
