@@ -10,7 +10,7 @@
 Vdd    vdd   0     {vdd}
 
 * -40 dBm wanted tone at 1.0 GHz and -10 dBm blocker at 1.7 GHz
-Vsrc   src   blk   dc 0 sin(0 6.325m 1e9)
+Vsrc   src   blk   dc 0 ac 1 sin(0 6.325m 1e9)
 Vblk   blk   0     dc 0 sin(0 0.2 1.7e9)
 
 * The slowest bias node under the blocker is the M4 gate, which settles
@@ -18,7 +18,15 @@ Vblk   blk   0     dc 0 sin(0 0.2 1.7e9)
 * five of those, and the second one more later, so a drift that is
 * still running shows up as a difference between the two.
 .control
+* small-signal output currents at 1 GHz
+ac lin 1 1e9 1e9
+wrdata blocker_ac.txt i(vprobp) i(vprobn)
+
 save i(vprobp) i(vprobn) v(rfin) v(xdut.xcore.d1) v(xdut.xcore.s2) v(xdut.xcore.d2)
+save @n.xdut.xcore.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss]
+save @n.xdut.xcore.xm2.nsg13_lv_pmos[vds] @n.xdut.xcore.xm2.nsg13_lv_pmos[vdss]
+save @n.xdut.xbias.xmp1.nsg13_lv_pmos[vds] @n.xdut.xbias.xmp1.nsg13_lv_pmos[vdss]
+save @n.xdut.xbias.xmn1.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn1.nsg13_lv_nmos[vdss]
 tran 10p 2060n 1690n
 wrdata blocker.txt i(vprobp) i(vprobn)
 
@@ -27,6 +35,17 @@ let vds1 = v(xdut.xcore.d1) - v(rfin)
 let vsd2 = v(xdut.xcore.s2) - v(xdut.xcore.d2)
 meas tran vds1_min_v min vds1 from=2050n to=2060n
 meas tran vsd2_min_v min vsd2 from=2050n to=2060n
+
+* Saturation margins at the blocker peaks. The PSP model gives vds and
+* vdss of a PMOS as source-drain magnitudes too.
+let cg1 = @n.xdut.xcore.xm1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss]
+let cg2 = @n.xdut.xcore.xm2.nsg13_lv_pmos[vds] - @n.xdut.xcore.xm2.nsg13_lv_pmos[vdss]
+let mp1 = @n.xdut.xbias.xmp1.nsg13_lv_pmos[vds] - @n.xdut.xbias.xmp1.nsg13_lv_pmos[vdss]
+let mn1 = @n.xdut.xbias.xmn1.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmn1.nsg13_lv_nmos[vdss]
+meas tran cg1_vds_margin_v min cg1 from=2050n to=2060n
+meas tran cg2_vds_margin_v min cg2 from=2050n to=2060n
+meas tran mp1_vds_margin_v min mp1 from=2050n to=2060n
+meas tran mn1_vds_margin_v min mn1 from=2050n to=2060n
 .endc
 
 .end

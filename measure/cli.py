@@ -11,10 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .gain import differential_gain_db, window_delta_db
+from .gain import differential_gain_db, move_db, window_delta_db
 from .imbalance import imbalance_db
 from .intercept import iip2, iip3, worst_intercept
-from .noise import UNIT_AMPLITUDE, noise_figure_db
+from .noise import UNIT_AMPLITUDE, cancellation_db, noise_figure_db, referred_density, share
 from .phasor import level_db, phasors
 from .wrdata import read_wrdata
 
@@ -49,16 +49,13 @@ def run_tran_gain(args):
 
 
 def run_blocker(args):
+    if (args.ac is None) != (args.vemf is None):
+        raise ValueError("--ac and --vemf are given together or not at all")
     time, current_p, current_n = _currents(_path(args, args.file))
-    periods = args.length * args.base
-    if abs(periods - round(periods)) > 1e-6 * max(1.0, periods):
-        raise ValueError(
-            f"window length {args.length:g} s is not a whole number of "
-            f"{args.base:g} Hz periods"
-        )
+    periods = _window_periods(args.length, args.base)
 
     windows = [
-        _tone(time, current_p, current_n, args.freq, start, round(periods), args.base)
+        _tone(time, current_p, current_n, args.freq, start, periods, args.base)
         for start in args.starts
     ]
     delta = window_delta_db(windows[0], windows[1])
@@ -66,6 +63,18 @@ def run_blocker(args):
         "imbalance_db":    imbalance_db(*windows[1]),
         "window_delta_db": delta,
     }
+
+    # path moves against the ac point
+    if args.ac is not None:
+        small_p, small_n = _ac_point(_path(args, args.ac), args.freq)
+        move_p = move_db(windows[1][0], small_p, args.vemf)
+        move_n = move_db(windows[1][1], small_n, args.vemf)
+        figures.update(
+            move_p_db=move_p,
+            move_n_db=move_n,
+            path_move_db=abs(move_p - move_n),
+        )
+
     failure = None
     if delta > args.limit:
         failure = (
@@ -81,43 +90,65 @@ def run_twotone(args):
             f"need one --pin level per file, got {len(args.files)} file(s) and "
             f"{len(args.pin)} level(s)"
         )
+    periods = _window_periods(args.length, args.base)
+    waveforms = [_currents(_path(args, name)) for name in args.files]
+    (first, _), (second, im2_cs_dbc) = (
+        _intercepts(waveforms, args, start, periods) for start in args.starts
+    )
+
+    # settling between the windows
+    delta = max(
+        abs(second[name].intercept_dbm - first[name].intercept_dbm) for name in second
+    )
+    figures = {
+        "iip3_dbm":        second["iip3"].intercept_dbm,
+        "iip3_p_dbm":      second["iip3_p"].intercept_dbm,
+        "iip3_n_dbm":      second["iip3_n"].intercept_dbm,
+        "im3_slope":       second["iip3"].product_slope,
+        "iip2_cs_dbm":     second["iip2_cs"].intercept_dbm,
+        "im2_cs_slope":    second["iip2_cs"].product_slope,
+        "im2_cs_dbc":      im2_cs_dbc,
+        "window_delta_db": delta,
+    }
+    failure = None
+    if delta > args.limit:
+        failure = (
+            f"window_delta_db {delta:.4f} dB exceeds {args.limit:g} dB, "
+            f"the intercepts were still moving"
+        )
+    return figures, failure
+
+
+def _intercepts(waveforms, args, start, periods):
     f1, f2 = args.f1, args.f2
     tones = [f1, f2, 2 * f1 - f2, 2 * f2 - f1]
 
-    # tone levels per file
-    levels = []
-    for name in args.files:
-        time, current_p, current_n = _currents(_path(args, name))
-        differential = phasors(time, current_p - current_n, tones, args.start,
-                               args.periods, args.base)
-        single = phasors(time, current_n, [f1, f1 + f2], args.start,
-                         args.periods, args.base)
-        levels.append(
-            {
-                "f1":     level_db(differential[0]),
-                "f2":     level_db(differential[1]),
-                "lower":  level_db(differential[2]),
-                "upper":  level_db(differential[3]),
-                "cs_f1":  level_db(single[0]),
-                "cs_im2": level_db(single[1]),
-            }
-        )
+    # tone levels per file and output
+    levels = {"diff": [], "p": [], "n": [], "cs": []}
+    for time, current_p, current_n in waveforms:
+        for name, current in (("diff", current_p - current_n), ("p", current_p),
+                              ("n", current_n)):
+            found = phasors(time, current, tones, start, periods, args.base)
+            levels[name].append([level_db(value) for value in found])
+        found = phasors(time, current_n, [f1, f1 + f2], start, periods, args.base)
+        levels["cs"].append([level_db(value) for value in found])
 
-    def column(key):
-        return [level[key] for level in levels]
+    def column(name, index):
+        return [row[index] for row in levels[name]]
 
-    # intercepts
-    lower = iip3(args.pin, column("f1"), column("lower"))
-    upper = iip3(args.pin, column("f2"), column("upper"))
-    third = worst_intercept([lower, upper])
-    second = iip2(args.pin, column("cs_f1"), column("cs_im2"))
-    highest = int(np.argmax(args.pin))
-    return {
-        "iip3_dbm":    third.intercept_dbm,
-        "im3_slope":   third.product_slope,
-        "iip2_cs_dbm": second.intercept_dbm,
-        "im2_cs_dbc":  levels[highest]["cs_im2"] - levels[highest]["cs_f1"],
-    }, None
+    def third_order(name):
+        lower = iip3(args.pin, column(name, 0), column(name, 2))
+        upper = iip3(args.pin, column(name, 1), column(name, 3))
+        return worst_intercept([lower, upper])
+
+    intercepts = {
+        "iip3":    third_order("diff"),
+        "iip3_p":  third_order("p"),
+        "iip3_n":  third_order("n"),
+        "iip2_cs": iip2(args.pin, column("cs", 0), column("cs", 1)),
+    }
+    highest = levels["cs"][int(np.argmax(args.pin))]
+    return intercepts, highest[1] - highest[0]
 
 
 def run_noise(args):
@@ -134,7 +165,21 @@ def run_noise(args):
 
     # log-log interpolation between sweep points
     level = np.exp(np.interp(np.log(args.freq), np.log(frequency), np.log(density)))
-    return {"nf_db": noise_figure_db(level, UNIT_AMPLITUDE, args.source)}, None
+    figures = {"nf_db": noise_figure_db(level, UNIT_AMPLITUDE, args.source)}
+
+    # CG channel noise, differential output against outp alone
+    if args.cancel:
+        differential, single = (
+            _contributions(_path(args, name), args.freq) for name in args.cancel
+        )
+        figures["cg_cancel_db"] = cancellation_db(
+            referred_density(single[2:], single[1], single[0], UNIT_AMPLITUDE),
+            referred_density(differential[2:], differential[1], differential[0],
+                             UNIT_AMPLITUDE),
+        )
+        figures["cg_share_pct"] = 100.0 * share(differential[2:], differential[1],
+                                                UNIT_AMPLITUDE)
+    return figures, None
 
 
 # ------------------------------------------------------------
@@ -158,6 +203,51 @@ def _currents(path):
             f"{path}: expected 2 vectors (i_p, i_n), found {len(data.vectors)}"
         )
     return data.scale, data.vectors[0], data.vectors[1]
+
+
+def _contributions(path, frequency):
+    """Densities at one frequency: inoise, onoise, then each contribution."""
+    data = read_wrdata(path)
+    if len(data.vectors) < 3:
+        raise ValueError(
+            f"{path}: expected inoise, onoise and at least one contribution, "
+            f"found {len(data.vectors)} vector(s)"
+        )
+    sweep = data.scale
+    if not sweep[0] <= frequency <= sweep[-1]:
+        raise ValueError(
+            f"{path}: {frequency:g} Hz lies outside the sweep "
+            f"({sweep[0]:g} to {sweep[-1]:g} Hz)"
+        )
+
+    # Powers are interpolated in log frequency, because a contribution
+    # can be exactly zero (an unused edge transistor).
+    return [
+        math.sqrt(np.interp(np.log(frequency), np.log(sweep), vector**2))
+        for vector in data.vectors
+    ]
+
+
+def _ac_point(path, frequency):
+    data = read_wrdata(path, complex=True)
+    if len(data.vectors) != 2:
+        raise ValueError(
+            f"{path}: expected 2 complex vectors (i_p, i_n), found {len(data.vectors)}"
+        )
+    match = np.flatnonzero(np.abs(data.scale - frequency) <= 1e-6 * frequency)
+    if match.size == 0:
+        raise ValueError(f"{path}: no ac point at {frequency:g} Hz")
+    return complex(data.vectors[0][match[0]]), complex(data.vectors[1][match[0]])
+
+
+def _window_periods(length, base):
+    periods = length * base
+    if periods < 0.5 or abs(periods - round(periods)) > 1e-6 * max(1.0, periods):
+        raise ValueError(
+            f"window length {length:g} s is not a whole number of "
+            f"{base:g} Hz periods"
+        )
+    return round(periods)
 
 
 def _tone(time, current_p, current_n, frequency, start, periods, base):
@@ -226,11 +316,16 @@ def build_parser():
                          help="window length (s), whole base periods")
     blocker.add_argument("--limit", type=_value, default=SETTLE_LIMIT_DB,
                          help=f"settling limit (dB, default {SETTLE_LIMIT_DB})")
+    blocker.add_argument("--ac", metavar="FILE",
+                         help="small-signal currents per volt of EMF "
+                              "(wrdata FILE i_p i_n of an ac analysis)")
+    blocker.add_argument("--vemf", type=_value,
+                         help="wanted tone EMF amplitude (V), with --ac")
     blocker.set_defaults(run=run_blocker)
 
     twotone = commands.add_parser(
         "twotone", parents=[common],
-        help="IIP3 of the differential output and IIP2 of the common-source path",
+        help="IIP3 of each output and IIP2 of the common-source path, two windows",
         description="Each FILE columns: time i_p time i_n (wrdata FILE i_p i_n).",
     )
     twotone.add_argument("files", nargs="+", metavar="FILE")
@@ -238,11 +333,14 @@ def build_parser():
                          help="available power per tone for each file (dBm)")
     twotone.add_argument("--f1", type=_value, required=True, help="first tone (Hz)")
     twotone.add_argument("--f2", type=_value, required=True, help="second tone (Hz)")
-    twotone.add_argument("--start", type=_value, required=True, help="window start (s)")
     twotone.add_argument("--base", type=_value, required=True,
                          help="tone spacing or common divisor (Hz)")
-    twotone.add_argument("--periods", type=_count, default=1,
-                         help="whole base periods in the window (default 1)")
+    twotone.add_argument("--starts", type=_value, nargs=2, required=True,
+                         metavar=("FIRST", "SECOND"), help="window starts (s)")
+    twotone.add_argument("--length", type=_value, required=True,
+                         help="window length (s), whole base periods")
+    twotone.add_argument("--limit", type=_value, default=SETTLE_LIMIT_DB,
+                         help=f"settling limit (dB, default {SETTLE_LIMIT_DB})")
     twotone.set_defaults(run=run_twotone)
 
     noise = commands.add_parser(
@@ -255,6 +353,9 @@ def build_parser():
     noise.add_argument("--freq", type=_value, required=True, help="spot frequency (Hz)")
     noise.add_argument("--source", type=_value, default=50.0,
                        help="source resistance (ohm, default 50)")
+    noise.add_argument("--cancel", nargs=2, metavar=("DIFFERENTIAL", "SINGLE"),
+                       help="CG noise files of the differential output and of outp, "
+                            "each wrdata FILE inoise onoise CONTRIBUTION...")
     noise.set_defaults(run=run_noise)
 
     return parser

@@ -42,3 +42,20 @@ def window_delta_db(first, second):
     imbalance_change = abs(imbalance_db(*second) - imbalance_db(*first))
     gain_change = abs(differential_gain_db(*second) - differential_gain_db(*first))
     return max(imbalance_change, gain_change)
+
+
+def move_db(current, small_signal, emf_amplitude):
+    """Level of a tone current against its small-signal value, in dB.
+
+    `small_signal` is the current per volt of EMF from an ac analysis, and
+    `current` the phasor of the same output with an EMF of `emf_amplitude`.
+    """
+    emf = float(emf_amplitude)
+    if not np.isfinite(emf) or emf <= 0:
+        raise ValueError(f"source EMF amplitude must be positive, got {emf:g} V")
+    large = abs(complex(current))
+    small = abs(complex(small_signal)) * emf
+    for name, value in (("tone current", large), ("small-signal current", small)):
+        if not np.isfinite(value) or value == 0:
+            raise ValueError(f"{name} is zero or not finite, no move can be taken")
+    return float(20.0 * np.log10(large / small))

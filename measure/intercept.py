@@ -6,9 +6,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-FUNDAMENTAL_SLOPE  = (0.8, 1.2)
-IM3_SLOPE          = (2.5, 3.5)
-IM2_SLOPE          = (1.5, 2.5)
+FUNDAMENTAL_SLOPE  = (0.9, 1.1)
+IM3_SLOPE          = (2.9, 3.1)
+IM2_SLOPE          = (1.9, 2.1)
 
 
 @dataclass(frozen=True)

@@ -42,6 +42,50 @@ def noise_figure_from_output_db(output_density, power_gain, unit,
     return noise_figure_db(output / gain, UNIT_POWER, source_resistance)
 
 
+def referred_density(contributions, output_density, input_density, unit):
+    """Summed power of some output contributions, referred to the input.
+
+    The gain to the output is output_density / input_density, as between
+    ngspice's onoise and inoise of one noise analysis. Returns V^2/Hz.
+    """
+    output = _power_density(output_density, unit, "output noise density")
+    referred = _power_density(input_density, unit, "input noise density")
+    if np.any(output == 0):
+        raise ValueError("output noise density is zero, the gain is undefined")
+    parts = [_power_density(part, unit, "noise contribution") for part in contributions]
+    if not parts:
+        raise ValueError("no noise contributions given")
+    total = np.sum(parts, axis=0)
+    result = total * referred / output
+    return float(result) if np.ndim(result) == 0 else result
+
+
+def share(contributions, output_density, unit):
+    """Fraction of the output noise power made by some contributions."""
+    output = _power_density(output_density, unit, "output noise density")
+    if np.any(output == 0):
+        raise ValueError("output noise density is zero, no share can be taken")
+    parts = [_power_density(part, unit, "noise contribution") for part in contributions]
+    if not parts:
+        raise ValueError("no noise contributions given")
+    result = np.sum(parts, axis=0) / output
+    return float(result) if np.ndim(result) == 0 else result
+
+
+def cancellation_db(single_density, differential_density):
+    """Suppression 10*log10(single / differential) of input-referred powers.
+
+    Positive means the differential output holds less of the noise.
+    """
+    single = np.asarray(single_density, dtype=float)
+    differential = np.asarray(differential_density, dtype=float)
+    for name, value in (("single-ended", single), ("differential", differential)):
+        if not np.all(np.isfinite(value)) or np.any(value <= 0):
+            raise ValueError(f"{name} referred density must be positive, got {value}")
+    result = 10.0 * np.log10(single / differential)
+    return float(result) if result.ndim == 0 else result
+
+
 # ------------------------------------------------------------
 # Argument checks
 # ------------------------------------------------------------

@@ -54,7 +54,7 @@ def phasors(time, values, frequencies, start, periods, base_frequency):
             f"({time[0]:g} s to {time[-1]:g} s)"
         )
     grid = start + step * np.arange(samples)
-    resampled = np.interp(grid, time, values)
+    resampled = _hermite(grid, time, values)
 
     # single-bin DFT
     result = np.empty(frequencies.size, dtype=complex)
@@ -70,6 +70,35 @@ def level_db(value):
     if not math.isfinite(magnitude) or magnitude == 0:
         raise ValueError(f"phasor {value} has no finite level in dB")
     return 20.0 * math.log10(magnitude)
+
+
+# ------------------------------------------------------------
+# Resampling
+# ------------------------------------------------------------
+
+def _hermite(grid, time, values):
+    """Cubic Hermite interpolation, slopes weighted for uneven steps.
+
+    Linear interpolation reads a 2.1 GHz tone from 15 ps steps 0.03 dB low.
+    """
+    grid = np.clip(grid, time[0], time[-1])
+    steps = np.diff(time)
+    chords = np.diff(values) / steps
+    slopes = np.empty_like(values)
+    slopes[0], slopes[-1] = chords[0], chords[-1]
+    slopes[1:-1] = (
+        (chords[:-1] * steps[1:] + chords[1:] * steps[:-1]) / (steps[:-1] + steps[1:])
+    )
+
+    index = np.clip(np.searchsorted(time, grid, side="right") - 1, 0, time.size - 2)
+    span = steps[index]
+    x = (grid - time[index]) / span
+    return (
+        (2 * x**3 - 3 * x**2 + 1) * values[index]
+        + (x**3 - 2 * x**2 + x) * span * slopes[index]
+        + (3 * x**2 - 2 * x**3) * values[index + 1]
+        + (x**3 - x**2) * span * slopes[index + 1]
+    )
 
 
 # ------------------------------------------------------------

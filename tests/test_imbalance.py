@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from measure.gain import differential_gain_db, window_delta_db
+from measure.gain import differential_gain_db, move_db, window_delta_db
 from measure.imbalance import imbalance_db, worst_imbalance_db
 
 SIX_DB = 20 * math.log10(2)
@@ -70,3 +70,20 @@ def test_window_delta_takes_larger_change():
     assert window_delta_db(gain_step, first) == pytest.approx(20 * math.log10(1.1))
     assert window_delta_db(first, imbalance_step) == pytest.approx(20 * math.log10(1.25))
     assert window_delta_db(imbalance_step, first) == pytest.approx(20 * math.log10(1.25))
+
+
+# ------------------------------------------------------------
+# Path moves
+# ------------------------------------------------------------
+
+@pytest.mark.parametrize("scale, expected", [(0.5, -SIX_DB), (2.0, SIX_DB)])
+def test_move_against_small_signal(scale, expected):
+    # 10 mA/V small signal and a 0.1 V EMF give 1 mA unmoved
+    assert move_db(1e-3j * scale, -10e-3, 0.1) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("current, small, emf", [(0.0, 1e-3, 1.0), (1e-3, 0.0, 1.0),
+                                                 (1e-3, 1e-3, 0.0), (math.nan, 1e-3, 1.0)])
+def test_move_refuses_zero_or_nan(current, small, emf):
+    with pytest.raises(ValueError):
+        move_db(current, small, emf)

@@ -107,3 +107,32 @@ def test_im2_slope_out_of_range():
 def test_nan_level():
     with pytest.raises(ValueError, match="NaN"):
         iip3([-40.0, -35.0], [-60.0, math.nan], [-140.0, -125.0])
+
+
+@pytest.mark.parametrize("im3_step, refused", [(14.25, True), (14.75, False), (15.25, False),
+                                               (15.75, True)])
+def test_im3_slope_within_a_tenth_of_three(im3_step, refused):
+    levels, fundamental = [-40.0, -35.0], [-60.0, -55.0]
+    third = [-140.0, -140.0 + im3_step]
+    if refused:
+        with pytest.raises(ValueError, match="IM3 slope"):
+            iip3(levels, fundamental, third)
+    else:
+        assert iip3(levels, fundamental, third).product_slope == pytest.approx(im3_step / 5)
+
+
+@pytest.mark.parametrize("im2_step, refused", [(9.25, True), (9.75, False), (10.75, True)])
+def test_im2_slope_within_a_tenth_of_two(im2_step, refused):
+    levels, fundamental = [-40.0, -35.0], [-60.0, -55.0]
+    second = [-120.0, -120.0 + im2_step]
+    if refused:
+        with pytest.raises(ValueError, match="IM2 slope"):
+            iip2(levels, fundamental, second)
+    else:
+        assert iip2(levels, fundamental, second).product_slope == pytest.approx(im2_step / 5)
+
+
+@pytest.mark.parametrize("fundamental_step", [4.4, 5.6])
+def test_fundamental_slope_within_a_tenth_of_one(fundamental_step):
+    with pytest.raises(ValueError, match="fundamental slope"):
+        iip3([-40.0, -35.0], [-60.0, -60.0 + fundamental_step], [-140.0, -125.0])

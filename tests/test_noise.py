@@ -7,7 +7,13 @@ import math
 import numpy as np
 import pytest
 
-from measure.noise import noise_figure_db, noise_figure_from_output_db
+from measure.noise import (
+    cancellation_db,
+    noise_figure_db,
+    noise_figure_from_output_db,
+    referred_density,
+    share,
+)
 
 SOURCE_DENSITY = 4 * 1.380649e-23 * 290.0 * 50.0
 
@@ -57,3 +63,41 @@ def test_unit_must_be_given_correctly():
 def test_bad_power_gain(gain):
     with pytest.raises(ValueError, match="power gain"):
         noise_figure_from_output_db(SOURCE_DENSITY, gain, "V^2/Hz")
+
+
+# ------------------------------------------------------------
+# Contributions and cancellation
+# ------------------------------------------------------------
+
+def test_contributions_referred_through_the_gain():
+    # gain 0.5 from onoise 1 nV and inoise 2 nV per root hertz
+    referred = referred_density([3e-10, 4e-10], 1e-9, 2e-9, "V/sqrt(Hz)")
+    assert referred == pytest.approx(25e-20 / 0.25, rel=1e-9)
+
+
+def test_share_of_the_output_noise():
+    assert share([3e-10, 4e-10], 1e-9, "V/sqrt(Hz)") == pytest.approx(0.25, rel=1e-9)
+
+
+@pytest.mark.parametrize("single, differential, expected", [(4.0, 1.0, 6.0206),
+                                                            (1.0, 4.0, -6.0206)])
+def test_cancellation_sign(single, differential, expected):
+    assert cancellation_db(single, differential) == pytest.approx(expected, abs=1e-4)
+
+
+def test_zero_output_noise_is_refused():
+    with pytest.raises(ValueError, match="gain is undefined"):
+        referred_density([1e-10], 0.0, 1e-9, "V/sqrt(Hz)")
+    with pytest.raises(ValueError, match="no share"):
+        share([1e-10], 0.0, "V/sqrt(Hz)")
+
+
+@pytest.mark.parametrize("single, differential", [(0.0, 1.0), (1.0, 0.0), (math.nan, 1.0)])
+def test_cancellation_needs_positive_densities(single, differential):
+    with pytest.raises(ValueError, match="must be positive"):
+        cancellation_db(single, differential)
+
+
+def test_no_contributions():
+    with pytest.raises(ValueError, match="no noise contributions"):
+        referred_density([], 1e-9, 1e-9, "V/sqrt(Hz)")

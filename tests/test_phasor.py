@@ -54,6 +54,17 @@ def test_second_tone_on_base_grid_does_not_leak():
     assert blocker == pytest.approx(cmath.rect(5.0, -0.8), abs=1e-3)
 
 
+def test_coarse_steps_keep_the_amplitude():
+    # 15 ps steps around a 2.1 GHz tone, where linear resampling reads 0.35 % low
+    time = jittered_time(30e-9, 15e-12)
+    values = cosine(time, 0.5, 2.1e9, 0.7)
+
+    result = phasor(time, values, 2.1e9, start=5e-9, periods=20, base_frequency=1e9)
+
+    assert abs(result) == pytest.approx(0.5, rel=1e-4)
+    assert cmath.phase(result) == pytest.approx(0.7, abs=1e-4)
+
+
 def test_level_db_refuses_zero():
     assert level_db(0.1j) == pytest.approx(-20.0)
     with pytest.raises(ValueError, match="no finite level"):

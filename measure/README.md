@@ -8,10 +8,12 @@
 
 The measure package turns ngspice results of the KOSBAL balun-LNA benches into
 signoff figures. Transient figures come from whole-period phasors. The waveform
-is resampled onto a uniform grid by linear interpolation, with at least 64 points
-per period of the highest frequency asked, and a single-bin DFT is taken. A
-cosine A*cos(2*pi*f*t + phi) gives the phasor A*exp(j*phi), with the phase
-referred to t = 0 of the simulation.
+is resampled onto a uniform grid by cubic Hermite interpolation, with at least 64
+points per period of the highest frequency asked, and a single-bin DFT is taken.
+The slope at each time point is the step-weighted mean of the two neighbouring
+chords. Linear interpolation would read a 2.1 GHz tone from 15 ps steps 0.03 dB
+low. A cosine A*cos(2*pi*f*t + phi) gives the phasor A*exp(j*phi), with the
+phase referred to t = 0 of the simulation.
 
 Every figure that cannot be computed raises a ValueError with the reason, and
 the command line turns it into a non-zero exit with the message on stderr.
@@ -20,15 +22,15 @@ the command line turns it into a non-zero exit with the message on stderr.
 
 The package contains the following modules.
 
-| Module         | Contents                                         |
-| -------------- | ------------------------------------------------ |
-| `phasor.py`    | `phasor`, `phasors`, `level_db`                  |
-| `imbalance.py` | `imbalance_db`, `worst_imbalance_db`             |
-| `gain.py`      | `differential_gain_db`, `window_delta_db`        |
-| `noise.py`     | `noise_figure_db`, `noise_figure_from_output_db` |
-| `intercept.py` | `iip3`, `iip2`, `worst_intercept`                |
-| `wrdata.py`    | `read_wrdata`                                    |
-| `cli.py`       | bench post commands, run as `python3 -m measure` |
+| Module         | Contents                                                                                         |
+| -------------- | ------------------------------------------------------------------------------------------------ |
+| `phasor.py`    | `phasor`, `phasors`, `level_db`                                                                  |
+| `imbalance.py` | `imbalance_db`, `worst_imbalance_db`                                                             |
+| `gain.py`      | `differential_gain_db`, `window_delta_db`, `move_db`                                             |
+| `noise.py`     | `noise_figure_db`, `noise_figure_from_output_db`, `referred_density`, `share`, `cancellation_db` |
+| `intercept.py` | `iip3`, `iip2`, `worst_intercept`                                                                |
+| `wrdata.py`    | `read_wrdata`                                                                                    |
+| `cli.py`       | bench post commands, run as `python3 -m measure`                                                 |
 
 The noise density passed to `noise_figure_db` is the added noise referred to the
 EMF of a noiseless source resistor. Note that ngspice's `inoise_spectrum` also
@@ -42,45 +44,65 @@ Each command reads wrdata files from the folder in `SIGNOFF_DIR`, or from the
 names are used as given. Numbers accept the SPICE scale factors f, p, n, u, m,
 k, meg, g and t, and any other suffix (such as `GHz`) is refused.
 
-Every file holds two vectors written as `wrdata FILE i_p i_n`, which gives the
-columns `time i_p time i_n`. The names line of `set wr_vecnames` is optional.
-Both currents are taken as flowing into their loads, so the differential current
-is `i_p - i_n`.
+Every transient file holds two vectors written as `wrdata FILE i_p i_n`, which
+gives the columns `time i_p time i_n`. The names line of `set wr_vecnames` is
+optional. Both currents are taken as flowing into their loads, so the
+differential current is `i_p - i_n`. The `blocker` ac file holds the same two
+currents of a one-point ac analysis per volt of EMF, in the complex layout
+`frequency re im frequency re im`. Each `noise --cancel` file holds
+`inoise_spectrum`, `onoise_spectrum` and then the contributions of the devices
+asked, from one noise analysis with the summary argument set.
 
 The commands and their figures are listed below.
 
-| Command     | Arguments                                                                           | Figures                                              |
-| ----------- | ----------------------------------------------------------------------------------- | ---------------------------------------------------- |
-| `tran-gain` | `FILE --freq F --vemf V --start T --periods N`                                      | `gain_db`, `imbalance_db`                            |
-| `blocker`   | `FILE --freq F --base FB --starts T1 T2 --length L [--limit DB]`                    | `imbalance_db`, `window_delta_db`                    |
-| `twotone`   | `FILE1 FILE2 ... --pin P1 P2 ... --f1 F1 --f2 F2 --start T --base FB [--periods N]` | `iip3_dbm`, `im3_slope`, `iip2_cs_dbm`, `im2_cs_dbc` |
+| Command     | Arguments                                                                                          | Figures                                                                                                             |
+| ----------- | -------------------------------------------------------------------------------------------------- | ------------------------------------------------------------------------------------------------------------------- |
+| `tran-gain` | `FILE --freq F --vemf V --start T --periods N`                                                     | `gain_db`, `imbalance_db`                                                                                           |
+| `blocker`   | `FILE --freq F --base FB --starts T1 T2 --length L [--limit DB] [--ac FILE --vemf V]`              | `imbalance_db`, `window_delta_db`, with `--ac` also `move_p_db`, `move_n_db`, `path_move_db`                        |
+| `twotone`   | `FILE1 FILE2 ... --pin P1 P2 ... --f1 F1 --f2 F2 --base FB --starts T1 T2 --length L [--limit DB]` | `iip3_dbm`, `iip3_p_dbm`, `iip3_n_dbm`, `im3_slope`, `iip2_cs_dbm`, `im2_cs_slope`, `im2_cs_dbc`, `window_delta_db` |
+| `noise`     | `FILE --freq F [--source R] [--cancel DIFFERENTIAL SINGLE]`                                        | `nf_db`, with `--cancel` also `cg_cancel_db`, `cg_share_pct`                                                        |
 
 The figures are defined as follows.
 
-| Figure            | Definition                                                                   |
-| ----------------- | ---------------------------------------------------------------------------- |
-| `gain_db`         | 20*log10(abs(Ip - In) / (Vemf / 100 ohm)) at `--freq`                        |
-| `imbalance_db`    | abs(20*log10(abs(Ip) / abs(In))), for `blocker` in the second window         |
-| `window_delta_db` | larger change of imbalance and of differential gain between the two windows  |
-| `iip3_dbm`        | IIP3 of `i_p - i_n`, the lower of the 2*F1-F2 and 2*F2-F1 products           |
-| `im3_slope`       | fitted slope of the IM3 product used for `iip3_dbm` (dB/dB)                  |
-| `iip2_cs_dbm`     | IIP2 of `i_n` alone at F1+F2 against its F1 fundamental                      |
-| `im2_cs_dbc`      | F1+F2 product of `i_n` relative to its F1 fundamental at the highest `--pin` |
+| Figure            | Definition                                                                                                                                        |
+| ----------------- | ------------------------------------------------------------------------------------------------------------------------------------------------- |
+| `gain_db`         | 20*log10(abs(Ip - In) / (Vemf / 100 ohm)) at `--freq`                                                                                             |
+| `imbalance_db`    | abs(20*log10(abs(Ip) / abs(In))), for `blocker` in the second window                                                                              |
+| `window_delta_db` | for `blocker` the larger change of imbalance and of differential gain between the windows, for `twotone` the largest change of an intercept       |
+| `move_p_db`       | 20*log10(abs(Ip) / (Vemf * abs(Ip,ac))) at `--freq` in the second window                                                                          |
+| `move_n_db`       | the same for In                                                                                                                                   |
+| `path_move_db`    | abs(`move_p_db` - `move_n_db`)                                                                                                                    |
+| `iip3_dbm`        | IIP3 of `i_p - i_n`, the lower of the 2*F1-F2 and 2*F2-F1 products                                                                                |
+| `iip3_p_dbm`      | the same for `i_p` alone                                                                                                                          |
+| `iip3_n_dbm`      | the same for `i_n` alone                                                                                                                          |
+| `im3_slope`       | fitted slope of the IM3 product used for `iip3_dbm` (dB/dB)                                                                                       |
+| `iip2_cs_dbm`     | IIP2 of `i_n` alone at F1+F2 against its F1 fundamental                                                                                           |
+| `im2_cs_slope`    | fitted slope of that F1+F2 product (dB/dB)                                                                                                        |
+| `im2_cs_dbc`      | F1+F2 product of `i_n` relative to its F1 fundamental at the highest `--pin`                                                                      |
+| `nf_db`           | noise figure at `--freq` from the input-referred added noise                                                                                      |
+| `cg_cancel_db`    | 10*log10(Ss / Sd) of the summed contributions of the SINGLE and DIFFERENTIAL files, each referred to the input through its own gain onoise/inoise |
+| `cg_share_pct`    | 100 times the summed contributions over the output noise power, DIFFERENTIAL file                                                                 |
 
-The `blocker` window length must be a whole number of `--base` periods. When
+Window lengths must be whole numbers of `--base` periods. When
 `window_delta_db` exceeds the limit (0.05 dB by default), the figures are still
-printed and the command exits non-zero, because the bench was not settled.
+printed and the command exits non-zero, because the bench was not settled. The
+`twotone` intercepts are printed from the second window.
 
 For `twotone`, `--pin` gives the available power per tone from the 50 ohm source
 for each file, in file order. The intercept is the mean of Pin + (P1 - P3)/2 (or
 Pin + (P1 - P2) for IIP2) over the levels. It is refused with fewer than two
-levels, or when a fitted slope is outside the small-signal range given below.
+levels, or when a fitted slope of either window, output or sideband is outside
+the small-signal range given below. A refused intercept prints no figures and
+exits non-zero with the slope in the message.
 
 | Slope       | Range      |
 | ----------- | ---------- |
-| fundamental | 0.8 to 1.2 |
-| IM3         | 2.5 to 3.5 |
-| IM2         | 1.5 to 2.5 |
+| fundamental | 0.9 to 1.1 |
+| IM3         | 2.9 to 3.1 |
+| IM2         | 1.9 to 2.1 |
+
+Noise contributions are interpolated as powers, linearly in log frequency,
+because a contribution can be exactly zero.
 
 ## 4. Tests
 
