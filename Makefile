@@ -7,7 +7,19 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := ac noise servo power startup function blocker twotone balance supply
 PYTHON   ?= python3
 
-.PHONY: all netlist results test signoff check clean
+# crossing corners, the ones that the crossing configuration adds
+empty            :=
+space            := $(empty) $(empty)
+comma            := ,
+CROSSING_CONFIG  := crossings/kosbal.toml
+CROSSING_NAMES   := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name *= *"\(.*\)"/\1/p;}' $(CROSSING_CONFIG))
+CROSSING_CORNERS := $(subst $(space),$(comma),$(strip $(CROSSING_NAMES)))
+CROSSING_OUT     := build/crossings
+
+# VIEW=schematic simulates the schematics where a layout is listed too
+VIEW ?= configured
+
+.PHONY: all netlist results test signoff check crossings clean
 
 all: results
 
@@ -39,6 +51,18 @@ signoff: netlist
 	exit $$status
 
 check: netlist test signoff
+
+# Every bench at the crossing corners, outside CI. A missed row or a bench
+# that gave no figure is recorded in the table and does not stop the
+# target; only a run that left no values fails it.
+crossings: netlist
+	@mkdir -p build
+	signoff sim $(CROSSING_CONFIG) $(BENCHES) --corner $(CROSSING_CORNERS) \
+	    --samples 0 -j 3 --out $(CROSSING_OUT) \
+	    $(if $(filter schematic,$(VIEW)),--schematic) 2>&1 | tee build/crossings.log
+	$(PYTHON) doc/corner_table.py $(CROSSING_OUT) --config $(CROSSING_CONFIG) \
+	    --corners $(CROSSING_CORNERS) --title "KOSBAL Crossing Corners" \
+	    --output doc/crossings.rst
 
 clean:
 	rm -rf build

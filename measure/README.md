@@ -108,4 +108,6 @@ because a contribution can be exactly zero.
 
 The tests run with `python3 -m pytest -q tests` from the repository root and need
 pytest and numpy. Small wrdata samples are kept in `tests/cases/`, and longer
-synthetic waveforms are written into a temporary folder by the tests.
+synthetic waveforms are written into a temporary folder by the tests. The tests
+of the corner table generator (`doc/corner_table.py`) read the small run folder
+`tests/cases/corner_run` with its configuration `tests/cases/corner_table.toml`.
