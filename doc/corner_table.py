@@ -261,7 +261,7 @@ def _document(config, runs, title, output, corners, lines, misses, views, figure
         "1. Corners",
         "==========",
         "",
-        "The corners of the runs are listed in the next table.",
+        "The corners shown are listed in the next table.",
         "",
         _table(["Corner", "Process", "vdd (V)", "Temp (C)", "Res", "Cap"],
                [[corner["name"], corner.get("process", ""), f"{corner.get('vdd', '')}",

@@ -1,4 +1,6 @@
+# ----------------------------------------------------------------------
 # corner_limits.toml  Corners and rows for the corner table tests
+# ----------------------------------------------------------------------
 
 [[corner]]
 name    = "tt"

@@ -1,4 +1,6 @@
+# ----------------------------------------------------------------------
 # corner_table.toml  Configuration for the corner table tests
+# ----------------------------------------------------------------------
 
 include = "tests/cases/corner_limits.toml"
 
