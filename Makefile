@@ -7,11 +7,12 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := ac noise servo power startup function blocker twotone balance
 PYTHON   ?= python3
 
-.PHONY: all netlist results test signoff check clean
+.PHONY: all netlist layout results test signoff check clean
 
 all: results
 
 include xschem/netlist.mk
+include layout/layout.mk
 
 # typical corner, one bench after another
 results: netlist
@@ -30,7 +31,7 @@ test:
 
 # Every configuration is run whole, and the pending list is printed even
 # when a run fails, so that the log shows what was still open.
-signoff: netlist
+signoff: netlist layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
