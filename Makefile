@@ -19,11 +19,12 @@ CROSSING_OUT     := build/crossings
 # VIEW=schematic simulates the schematics where a layout is listed too
 VIEW ?= configured
 
-.PHONY: all netlist results test signoff check crossings clean
+.PHONY: all netlist layout results test signoff check crossings clean
 
 all: results
 
 include xschem/netlist.mk
+include layout/layout.mk
 
 # typical corner, one bench after another
 results: netlist
@@ -42,7 +43,7 @@ test:
 
 # Every configuration is run whole, and the pending list is printed even
 # when a run fails, so that the log shows what was still open.
-signoff: netlist
+signoff: netlist layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
