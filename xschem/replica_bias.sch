@@ -13,16 +13,17 @@ replica_bias.sch  Replica bias for the LNA core gates
 T {Pins} -560 -534 0 0 0.3 0.3 {}
 T {Bias mirrors} 0 -534 0 0 0.3 0.3 {}
 T {PMOS mirror diode} 220 -350 0 0 0.2 0.2 {}
-T {7 uA into M1R, own mirror
+T {7.6 uA into M1R, own mirror
 wide for a 0.1 V drop at ss_cold} 620 -350 0 0 0.2 0.2 {}
-T {21x, 0.42 mA into M3R} 1020 -350 0 0 0.2 0.2 {}
+T {23x, 0.46 mA into M3R
+CS current for balance with the csd divider} 1020 -350 0 0 0.2 0.2 {}
 T {iref diode
 L = 1 um for matching} 220 -140 0 0 0.2 0.2 {}
 T {1x, feeds the
 PMOS mirror} 620 -140 0 0 0.2 0.2 {}
-T {0.35x, 7 uA sink
+T {0.38x, 7.6 uA sink
 for M2R} 1020 -140 0 0 0.2 0.2 {}
-T {7.5x, 0.15 mA into M4R
+T {8.1x, 0.16 mA into M4R
 with the RO current} 1420 -140 0 0 0.2 0.2 {}
 T {0.5x, 10 uA
 OTA tail reference} 1820 -140 0 0 0.2 0.2 {}
@@ -130,7 +131,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 -120 0 0 {name=MN1
 l=1u
-w=2.825u
+w=3.05u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -138,7 +139,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -120 0 0 {name=MN2
 l=1u
-w=60u
+w=64.8u
 ng=12
 m=1
 model=sg13_lv_nmos
@@ -170,7 +171,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 -330 0 0 {name=MP2
 l=1u
-w=340u
+w=367u
 ng=68
 m=1
 model=sg13_lv_pmos
@@ -300,7 +301,7 @@ C {lab_pin.sym} 480 470 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 570 0 1 {name=l48 sig_type=std_logic lab=s2r}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 -120 0 0 {name=MN3B
 l=1u
-w=2.825u
+w=3.05u
 ng=1
 m=1
 model=sg13_lv_nmos
