@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 L 4 -560 -500 -320 -500 {}
-L 4 0 -500 1900 -500 {}
+L 4 0 -500 2400 -500 {}
 L 4 0 60 1900 60 {}
 T {------------------------------------------------------------------------
 replica_bias.sch  Replica bias for the LNA core gates
