@@ -91,3 +91,132 @@ slow component near 330 ns at tt (10 ns window averages of scratch runs to
 1.5 us), and vb4 still moved 8 mV between the two windows at ss_cold. The
 windows are now at 1.70 us and 2.05 us. The tt figure moved from 0.539 dB
 to 0.536 dB, with no change between the windows.
+
+1.7 Noise figure over the limit at a hot crossing
+-------------------------------------------------
+
+At ss, 1.14 V, 105 C with bcs passives (crossing ss_lv_hot_bcs) the first
+circuit read 5.53 dB against the specification's 5.5 dB, and the locked
+ss_hot read 5.36 dB, which left 0.14 dB for extraction and gate resistance.
+The CS pair made 80 % of the added noise there (M4 54 %, M3 26 %, from the
+per-device contributions of .noise), the drain resistors 10 % and the
+source resistors 6 %. The bcs resistors are 10 % lower, which costs CG
+current in the source resistor shunt and adds resistor noise.
+
+Three attempts were recorded, each with the noise bench at this crossing
+and the blocker bench at ff, 1.26 V, -40 C with wcs passives (section 4 of
+the design note has the whole trade).
+
+1. One first-order change at a time: RS or RD 11 % larger, C1 and C2 or C3
+   and C4 doubled, CG or CS current 10 % higher, 1/60 CG replicas. The
+   noise figure read 5.48 to 5.53 dB.
+2. The 1/60 replicas, C1 to C4 doubled and the CS current 8 % lower
+   together: 5.43 dB.
+3. A CS output attenuator (0.6 pF from csd to vss) with the CS current 25 %
+   higher, C1 and C2 at 8 pF and the 1/60 replicas: 5.23 dB.
+
+The third attempt acts on the cause. With the outputs balanced, the CS
+noise referred to the input goes as the fraction of the CS current that
+reaches outn, because the CS gm that balance asks for rises as that
+fraction falls while the CS noise current only rises as the square root of
+gm. The capacitive divider of C5 and the new shunt plate sets that fraction
+to about 0.8 without adding noise, and the CS current was raised to restore
+the balance. The final design, with RD 20 % lower for headroom (note 1.9),
+reads 5.29 dB at the crossing and 5.12 dB at ss_hot on the schematic.
+
+1.8 Blocker imbalance over the limit at a cold crossing
+-------------------------------------------------------
+
+At ff, 1.26 V, -40 C with wcs passives (ff_hv_cold_wcs) the first circuit
+read 1.10 dB against the specification's 1.0 dB. M1's drain-source voltage
+fell to 0.087 V at the blocker's peaks, below its VDSAT, but a scratch run
+with RD1 and RD2 10 % lower raised M1's margin by 38 mV and moved the
+imbalance only from 1.15 to 1.09 dB (700 ns windows). The imbalance comes
+from two parts that add at this corner: the small-signal balance, which
+leans 0.22 dB towards outn at fast, wcs corners, and the path moves under
+the blocker (CG path -0.55 dB, CS path +0.38 dB).
+
+The small-signal balance spreads by about 0.85 dB over the thirteen
+corners, because the source resistors' share of the input conductance
+follows the passive corner and the CS gm follows the process more than the
+CG gm does. The CS current relative to the CG current was set so that the
+fast, wcs corners sit near balance, and the other corners lean towards
+outp, the side that the blocker pulls away from. The final design reads
+0.90 dB at this crossing and at most 0.54 dB elsewhere (schematic).
+
+1.9 CG drain headroom under the blocker
+---------------------------------------
+
+The budget asks that each CG device keep its VDS above its VDSAT at the
+blocker's peaks at every corner and crossing. The blocker bench now prints
+that margin from the device's own vdss. The first circuit missed it at
+every hot corner with wcs passives, worst -98 mV for M1 at tt, 1.14 V,
+105 C, wcs (scratch 700 ns run), because the drops of RS1 and RD1 are
+largest there and the rectified blocker current adds about 0.15 V to them.
+
+Three attempts were recorded.
+
+1. RD1 and RD2 10 % lower. M1's margin at ff_hv_cold_wcs rose by 38 mV,
+   and the noise figure at the hot bcs crossing rose by 0.04 dB.
+2. RD1 and RD2 20 % lower. M1's margin at tt_lv_hot_wcs rose by 58 mV to
+   -46 mV, and the noise figure rose by 0.09 dB.
+3. RD1 and RD2 30 % lower, or the replica source resistors 15 % lower (less
+   CG current). The first still left -12 mV at tt_lv_hot_wcs and cost
+   0.14 dB of noise figure; the second left -67 mV and moved the blocker
+   imbalance at ff_hv_cold_wcs to 1.23 dB.
+
+The margin and the hot noise figure pull against each other at the same
+corners (hot, 1.14 V), and the margin barely moves the blocker imbalance
+(note 1.8). RD 20 % lower was kept. The worst margin of the final design
+is -80 mV for M1 at tt_lv_hot_wcs (schematic, blocker bench), and the
+budget stays open in the pending list with that figure.
+
+1.10 CS-output IIP2 under 16 dBm at a cold crossing
+---------------------------------------------------
+
+Read at levels where the slopes hold (-30 and -25 dBm, settled), the
+CS-output IIP2 of the first circuit was +15.65 dBm at ss, 1.14 V, -40 C with
+bcs passives against the project's +16 dBm, and the final design reads
++15.80 dBm there. A sweep of M4 from 20 to 28 fingers at the same CS
+current gave +15.68, +15.86, +15.80, +15.56 and +15.18 dBm at that
+crossing, so the N/P ratio cannot reach it. At the optimum the product is
+set by the second-order content of the rfin voltage, which the CG input
+makes. M4 stays at 24 fingers, the locked corners read +16.35 dBm or more,
+and the crossing is listed as pending with its best figure.
+
+1.11 Local decoupling resonating in the band
+--------------------------------------------
+
+A 16 pF MIM decap from vdd to vss was drawn in lna_core to protect the
+outputs from supply ripple. With the supply fed through any series
+inductance it forms a series resonance with that inductance inside the
+band. Scratch ac runs at tt gave the supply-to-output gain against the
+signal in the next table.
+
+==================================  =======  =======  =======  =======
+Supply pin and decap                0.4 GHz  0.7 GHz  1.0 GHz  2.5 GHz
+==================================  =======  =======  =======  =======
+1 nH, 0.5 ohm, no decap             -6.6     -6.5     -6.5     -5.9
+1 nH, 0.5 ohm, 16 pF                -5.7     -3.4     +1.9     -16.2
+0.3 nH, 0.5 ohm, no decap           -6.6     -6.6     -6.6     -6.3
+0.3 nH, 0.5 ohm, 16 pF              -6.3     -5.8     -4.8     +4.6
+0.3 nH, 0.5 ohm, 16 pF with 3 ohm   -6.4     -5.9     -5.1     -4.1
+==================================  =======  =======  =======  =======
+
+Figures are in dB. A damped decap never did better than no decap inside the
+band, and an undamped one needs several hundred pF to put the resonance
+below 0.4 GHz. The decap was taken out. The supply-to-output
+transconductance was lowered at its source instead: CG2 now decouples vg2
+to vss, so M2's gate no longer follows the supply, which gains about 1 dB.
+
+1.12 Replica feed out of saturation under the blocker
+-----------------------------------------------------
+
+At ss_cold the blocker lifts vg1 to about 0.1 V below vdd, and MP1 (the
+M1R feed, 5.7 um at L = 1 um from the shared PMOS mirror) lost saturation
+(-48 mV of margin). MP1 now has its own 40 um mirror (MN3B and MP0B) and
+runs near weak inversion, which gave +12 mV at ss_cold. With the replica
+feeds later raised 8 % the margin is -23 mV at ss_cold and -32 mV at
+ss_hot, and MN1 reads -34 mV at ss_hot. Widening the whole NMOS mirror four
+times moved the CG current by 6 to 8 % and was not kept. The budget stays
+open in the pending list with these figures.
