@@ -13,17 +13,17 @@ replica_bias.sch  Replica bias for the LNA core gates
 T {Pins} -560 -534 0 0 0.3 0.3 {}
 T {Bias mirrors} 0 -534 0 0 0.3 0.3 {}
 T {PMOS mirror diode} 220 -350 0 0 0.2 0.2 {}
-T {7.6 uA into M1R, own mirror
+T {7.5 uA into M1R, own mirror
 wide for a 0.1 V drop at ss_cold} 620 -350 0 0 0.2 0.2 {}
-T {23x, 0.46 mA into M3R
+T {24x, 0.49 mA into M3R
 CS current for balance with the csd divider} 1020 -350 0 0 0.2 0.2 {}
-T {iref diode
-L = 1 um for matching} 220 -140 0 0 0.2 0.2 {}
+T {iref diode, 1 um fingers
+NMOS ratios by finger count} 220 -140 0 0 0.2 0.2 {}
 T {1x, feeds the
 PMOS mirror} 620 -140 0 0 0.2 0.2 {}
-T {0.38x, 7.6 uA sink
+T {3/8, 7.5 uA sink
 for M2R} 1020 -140 0 0 0.2 0.2 {}
-T {8.1x, 0.16 mA into M4R
+T {68/8, 0.17 mA into M4R
 with the RO current} 1420 -140 0 0 0.2 0.2 {}
 T {0.5x, 10 uA
 OTA tail reference} 1820 -140 0 0 0.2 0.2 {}
@@ -31,11 +31,13 @@ T {Replicas} 0 26 0 0 0.3 0.3 {}
 T {1/60 of M1, current a little
 above its share centres the
 blocker imbalance} 220 240 0 0 0.2 0.2 {}
-T {60x RS1} 220 340 0 0 0.2 0.2 {}
+T {60x RS1, 10 % low
+holds the drop down} 220 340 0 0 0.2 0.2 {}
 T {1/60 of M2, current a little
 above its share centres the
 blocker imbalance} 620 240 0 0 0.2 0.2 {}
-T {60x RS2} 620 150 0 0 0.2 0.2 {}
+T {60x RS2, 10 % low
+holds the drop down} 620 150 0 0 0.2 0.2 {}
 T {1/3 of M3, sets vb3} 1020 240 0 0 0.2 0.2 {}
 T {1/8.6 of M4, seeds vb4
 servo trims the rest} 1420 240 0 0 0.2 0.2 {}
@@ -124,23 +126,23 @@ C {iopin.sym} -480 -80 0 0 {name=p10 lab=vss sim_pinnumber=10}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 -120 0 0 {name=MN0
 l=1u
 w=8u
-ng=2
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 -120 0 0 {name=MN1
 l=1u
-w=3.05u
-ng=1
+w=3u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -120 0 0 {name=MN2
 l=1u
-w=64.8u
-ng=12
+w=68u
+ng=68
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -148,7 +150,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 -120 0 0 {name=MN3
 l=1u
 w=8u
-ng=2
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -171,8 +173,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 -330 0 0 {name=MP2
 l=1u
-w=367u
-ng=68
+w=388u
+ng=97
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -180,7 +182,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 1660 -120 0 0 {name=MN4
 l=1u
 w=4u
-ng=1
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -195,13 +197,13 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 80 350 0 0 {name=RS1R
 w=1u
-l=207.6u
+l=186.8u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=53.8k
+value=48.6k
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 260 0 0 {name=M2R
 l=0.13u
@@ -213,13 +215,13 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 480 170 0 0 {name=RS2R
 w=1u
-l=207.6u
+l=186.8u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=53.8k
+value=48.6k
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 260 0 0 {name=M3R
 l=0.13u
@@ -301,8 +303,8 @@ C {lab_pin.sym} 480 470 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 570 0 1 {name=l48 sig_type=std_logic lab=s2r}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 -120 0 0 {name=MN3B
 l=1u
-w=3.05u
-ng=1
+w=3u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
