@@ -3,6 +3,10 @@
 * blocker.sp  Output balance under a 1.7 GHz blocker
 * ----------------------------------------------------------------------
 
+* A template: python3 -m measure sim repeats each *@units block for
+* every unit of the device in the run's netlist, so that the drawn
+* core's units are found by their nets.
+
 .include ../spice/kosbal.spice
 .include io.spice
 
@@ -23,8 +27,12 @@ ac lin 1 1e9 1e9
 wrdata blocker_ac.txt i(vprobp) i(vprobn)
 
 save i(vprobp) i(vprobn) v(rfin) v(xdut.xcore.d1) v(xdut.xcore.s2) v(xdut.xcore.d2)
-save @n.xdut.xcore.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss]
-save @n.xdut.xcore.xm2.nsg13_lv_pmos[vds] @n.xdut.xcore.xm2.nsg13_lv_pmos[vdss]
+*@units M1
+save @n.xdut.xcore.{unit}.nsg13_lv_nmos[vds] @n.xdut.xcore.{unit}.nsg13_lv_nmos[vdss]
+*@end
+*@units M2
+save @n.xdut.xcore.{unit}.nsg13_lv_pmos[vds] @n.xdut.xcore.{unit}.nsg13_lv_pmos[vdss]
+*@end
 save @n.xdut.xbias.xmp1.nsg13_lv_pmos[vds] @n.xdut.xbias.xmp1.nsg13_lv_pmos[vdss]
 save @n.xdut.xbias.xmn1.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn1.nsg13_lv_nmos[vdss]
 tran 10p 2060n 1690n
@@ -36,10 +44,19 @@ let vsd2 = v(xdut.xcore.s2) - v(xdut.xcore.d2)
 meas tran vds1_min_v min vds1 from=2050n to=2060n
 meas tran vsd2_min_v min vsd2 from=2050n to=2060n
 
-* Saturation margins at the blocker peaks. The PSP model gives vds and
-* vdss of a PMOS as source-drain magnitudes too.
-let cg1 = @n.xdut.xcore.xm1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss]
-let cg2 = @n.xdut.xcore.xm2.nsg13_lv_pmos[vds] - @n.xdut.xcore.xm2.nsg13_lv_pmos[vdss]
+* Saturation margins at the blocker peaks, of the worst unit for M1 and
+* M2. The PSP model gives vds and vdss of a PMOS as source-drain
+* magnitudes too. The running minimum starts at 10 V, above any margin.
+let cg1 = 10
+*@units M1
+let margin = @n.xdut.xcore.{unit}.nsg13_lv_nmos[vds] - @n.xdut.xcore.{unit}.nsg13_lv_nmos[vdss]
+let cg1    = (cg1 + margin - abs(cg1 - margin)) / 2
+*@end
+let cg2 = 10
+*@units M2
+let margin = @n.xdut.xcore.{unit}.nsg13_lv_pmos[vds] - @n.xdut.xcore.{unit}.nsg13_lv_pmos[vdss]
+let cg2    = (cg2 + margin - abs(cg2 - margin)) / 2
+*@end
 let mp1 = @n.xdut.xbias.xmp1.nsg13_lv_pmos[vds] - @n.xdut.xbias.xmp1.nsg13_lv_pmos[vdss]
 let mn1 = @n.xdut.xbias.xmn1.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmn1.nsg13_lv_nmos[vdss]
 meas tran cg1_vds_margin_v min cg1 from=2050n to=2060n

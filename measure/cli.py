@@ -1,5 +1,5 @@
 # ------------------------------------------------------------
-# cli.py  Signoff bench post commands
+# cli.py  Signoff bench commands
 # ------------------------------------------------------------
 
 import argparse
@@ -11,9 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
+from .deck import run_ngspice, write_deck
 from .gain import differential_gain_db, move_db, window_delta_db
 from .imbalance import imbalance_db
 from .intercept import iip2, iip3, worst_intercept
+from .netlist import find_units, gate_resistors, read_gates, with_gate_resistors
 from .noise import UNIT_AMPLITUDE, cancellation_db, noise_figure_db, referred_density, share
 from .phasor import level_db, phasors
 from .wrdata import read_wrdata
@@ -182,9 +184,34 @@ def run_noise(args):
     return figures, None
 
 
+def run_sim(args):
+    folder = Path(args.dir or _environment("SIGNOFF_DIR"))
+    netlist = Path(args.netlist or _environment("SIGNOFF_NETLIST"))
+    header = Path(args.header or _environment("SIGNOFF_HEADER"))
+    units = find_units(netlist)
+
+    # gate resistors
+    if args.gates:
+        resistors = gate_resistors(units, read_gates(args.gates))
+        gated = folder / f"{netlist.stem}_gates.spice"
+        gated.write_text(with_gate_resistors(netlist, resistors))
+        netlist = gated
+
+    deck = folder / Path(args.template).name
+    deck.write_text(write_deck(args.template, units, netlist, header))
+    return dict(run_ngspice(deck, folder)), None
+
+
 # ------------------------------------------------------------
 # Shared steps
 # ------------------------------------------------------------
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise ValueError(f"{name} is not set; give the file or folder as an option")
+    return value
+
 
 def _path(args, name):
     path = Path(name)
@@ -358,6 +385,21 @@ def build_parser():
                             "each wrdata FILE inoise onoise CONTRIBUTION...")
     noise.set_defaults(run=run_noise)
 
+    sim = commands.add_parser(
+        "sim", parents=[common],
+        help="write a bench deck for the run's netlist and run it",
+        description="Repeats each *@units block of TEMPLATE for every unit of M1 to M4 "
+                    "in the netlist, runs ngspice in the folder and prints what the "
+                    "deck printed.",
+    )
+    sim.add_argument("template")
+    sim.add_argument("--netlist", help="cells of the run (default $SIGNOFF_NETLIST)")
+    sim.add_argument("--header", help="corner header (default $SIGNOFF_HEADER)")
+    sim.add_argument("--gates", metavar="CSV",
+                     help="gate geometry of M1 to M4; feeds every unit's gate "
+                          "through its own resistor")
+    sim.set_defaults(run=run_sim, digits="{:.6g}")
+
     return parser
 
 
@@ -373,8 +415,9 @@ def main(argv=None):
         print(f"measure {args.command}: error: {error}", file=sys.stderr)
         return 1
 
+    digits = getattr(args, "digits", "{:.4f}")
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {digits.format(value)}")
     if failure:
         print(f"measure {args.command}: error: {failure}", file=sys.stderr)
         return 1

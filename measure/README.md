@@ -13,7 +13,8 @@ points per period of the highest frequency asked, and a single-bin DFT is taken.
 The slope at each time point is the step-weighted mean of the two neighbouring
 chords. Linear interpolation would read a 2.1 GHz tone from 15 ps steps 0.03 dB
 low. A cosine A*cos(2*pi*f*t + phi) gives the phasor A*exp(j*phi), with the
-phase referred to t = 0 of the simulation.
+phase referred to t = 0 of the simulation. The package also writes the decks
+of the benches that need figures of M1 to M4 themselves (section 4).
 
 Every figure that cannot be computed raises a ValueError with the reason, and
 the command line turns it into a non-zero exit with the message on stderr.
@@ -30,7 +31,9 @@ The package contains the following modules.
 | `noise.py`     | `noise_figure_db`, `noise_figure_from_output_db`, `referred_density`, `share`, `cancellation_db` |
 | `intercept.py` | `iip3`, `iip2`, `worst_intercept`                                                                |
 | `wrdata.py`    | `read_wrdata`                                                                                    |
-| `cli.py`       | bench post commands, run as `python3 -m measure`                                                 |
+| `netlist.py`   | `find_units`, `read_gates`, `unit_resistance`, `gate_resistors`, `with_gate_resistors`           |
+| `deck.py`      | `expand`, `write_deck`, `run_ngspice`                                                            |
+| `cli.py`       | bench commands, run as `python3 -m measure`                                                      |
 
 The noise density passed to `noise_figure_db` is the added noise referred to the
 EMF of a noiseless source resistor. Note that ngspice's `inoise_spectrum` also
@@ -61,6 +64,7 @@ The commands and their figures are listed below.
 | `blocker`   | `FILE --freq F --base FB --starts T1 T2 --length L [--limit DB] [--ac FILE --vemf V]`              | `imbalance_db`, `window_delta_db`, with `--ac` also `move_p_db`, `move_n_db`, `path_move_db`                        |
 | `twotone`   | `FILE1 FILE2 ... --pin P1 P2 ... --f1 F1 --f2 F2 --base FB --starts T1 T2 --length L [--limit DB]` | `iip3_dbm`, `iip3_p_dbm`, `iip3_n_dbm`, `im3_slope`, `iip2_cs_dbm`, `im2_cs_slope`, `im2_cs_dbc`, `window_delta_db` |
 | `noise`     | `FILE --freq F [--source R] [--cancel DIFFERENTIAL SINGLE]`                                        | `nf_db`, with `--cancel` also `cg_cancel_db`, `cg_share_pct`                                                        |
+| `sim`       | `TEMPLATE [--netlist FILE] [--header FILE] [--gates CSV]` (section 4)                              | every figure that the deck printed                                                                                  |
 
 The figures are defined as follows.
 
@@ -104,10 +108,63 @@ exits non-zero with the slope in the message.
 Noise contributions are interpolated as powers, linearly in log frequency,
 because a contribution can be exactly zero.
 
-## 4. Tests
+## 4. Benches on the drawn core
+
+The extraction renumbers the devices of `lna_core` and draws each of M1 to M4
+as several instances, so the noise and blocker benches cannot name them. Their
+decks are templates, and `python3 -m measure sim TEMPLATE` writes each run's
+deck from the run's netlist (`$SIGNOFF_NETLIST`), runs it in `$SIGNOFF_DIR`
+with ngspice and prints every `name = number` line that the deck printed. The
+same template serves the schematic, where each device is its own single unit.
+
+The units of a device are the instances in `lna_core` whose terminal nets are
+those in the next table. Drain and source may be exchanged, and a net's rc
+pieces (`NET__n`) count as the net.
+
+| Device | Model          | Gate  | Drain and source | Bulk  |
+| ------ | -------------- | ----- | ---------------- | ----- |
+| M1     | `sg13_lv_nmos` | `vg1` | `d1`, `rfin`     | `vss` |
+| M2     | `sg13_lv_pmos` | `vg2` | `d2`, `s2`       | `vdd` |
+| M3     | `sg13_lv_nmos` | `g3`  | `csd`, `vss`     | `vss` |
+| M4     | `sg13_lv_pmos` | `g4`  | `csd`, `vdd`     | `vdd` |
+
+A block of the template from a line `*@units M1` to a line `*@end` is repeated
+for every unit of M1, with `{unit}` replaced by the unit's instance name (such
+as `x12`, or `xm1` on the schematic). The noise template adds the units' noise
+contributions as powers, and the blocker template keeps the lowest saturation
+margin of any unit. The replica devices are not drawn and keep their names.
+
+The written deck includes the run's netlist after its title line and the
+corner header before `.end`, so that the header's `vdd` overrides the
+template's own, and relative includes are resolved from the template's folder.
+ngspice exits 0 after most errors, so a run fails on a non-zero exit and on
+any log line with `error`, `failed!`, `aborted` or `fatal`. A device with no
+unit fails the run before ngspice starts.
+
+With `--gates CSV`, every unit's gate is fed through its own resistor
+(`Rg_NAME`, to a new net `NAME_gate`). The file is written by the layout and
+holds one row for each of M1 to M4 under the header
+`device,fingers,units,fingers_per_unit,finger_w_um,gate_l_um,r_finger_ohm,r_feed_ohm`.
+An instance of k fingers gets the resistor below, where F is `fingers_per_unit`.
+
+| Instance                       | Resistor                                  |
+| ------------------------------ | ----------------------------------------- |
+| k at least F (a whole unit)    | `r_finger_ohm` / k + `r_feed_ohm`         |
+| k below F (part of a unit)     | (F / k) * (`r_finger_ohm` / F + `r_feed_ohm`) |
+
+The second line gives the unit's own resistor when the unit's parts are in
+parallel, which is the case when the extraction gives one instance per finger.
+The run fails when the file is missing or garbled, when `units` times
+`fingers_per_unit` is not `fingers`, when the netlist holds another number of
+fingers for a device, when a finger's width or length differs from the file by
+more than 1 %, when a part does not divide its unit, and when a unit has `m`
+other than 1.
+
+## 5. Tests
 
 The tests run with `python3 -m pytest -q tests` from the repository root and need
-pytest and numpy. Small wrdata samples are kept in `tests/cases/`, and longer
-synthetic waveforms are written into a temporary folder by the tests. The tests
-of the corner table generator (`doc/corner_table.py`) read the small run folder
+pytest, numpy and ngspice. Small wrdata samples, a schematic core and a gate
+file are kept in `tests/cases/`, and longer synthetic waveforms and extracted
+cores are written into a temporary folder by the tests. The tests of the corner
+table generator (`doc/corner_table.py`) read the small run folder
 `tests/cases/corner_run` with its configuration `tests/cases/corner_table.toml`.
