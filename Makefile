@@ -4,7 +4,7 @@
 
 CONFIG   := signoff/kosbal.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := ac noise servo power startup function blocker twotone balance supply
+BENCHES  := ac noise noise_rg servo power startup function blocker twotone balance supply
 PYTHON   ?= python3
 
 # crossing corners, the ones that the crossing configuration adds
@@ -26,8 +26,12 @@ all: results
 include xschem/netlist.mk
 include layout/layout.mk
 
+# The benches need the layout as well as the netlists: noise_rg reads the
+# gate file that the layout writes, and every bench simulates the drawn
+# core once the configuration lists it.
+
 # typical corner, one bench after another
-results: netlist
+results: netlist layout
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt > build/$$bench.tt.log 2>&1 \
 	        || { cat build/$$bench.tt.log; exit 1; }; \
@@ -56,7 +60,7 @@ check: netlist test signoff
 # Every bench at the crossing corners, outside CI. A missed row or a bench
 # that gave no figure is recorded in the table and does not stop the
 # target; only a run that left no values fails it.
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p build
 	signoff sim $(CROSSING_CONFIG) $(BENCHES) --corner $(CROSSING_CORNERS) \
 	    --samples 0 -j 3 --out $(CROSSING_OUT) \

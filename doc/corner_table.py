@@ -137,9 +137,13 @@ def read_run(folder):
 
 
 def printed_figures(folder):
-    """Figures printed as 'name = number' by the deck (run.log) and its post."""
+    """Figures printed as 'name = number' by a deck and its post, or a command.
+
+    A command bench keeps its inner simulator logs in the same folder, and
+    only what the command printed (command.log) is read of those.
+    """
     found = []
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if path.is_file():
             for line in path.read_text(errors="replace").splitlines():

@@ -108,6 +108,19 @@ def test_printed_figures_from_deck_and_post():
     assert rows["gain.gain_db"] == ["4.04", "no figure", "2.95"]
 
 
+def test_printed_figures_of_a_command_bench(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "corner_run", run)
+    corner = run / "spec" / "noise" / "tt"
+    (corner / "post.log").rename(corner / "command.log")
+    (corner / "run.log").unlink()
+    (corner / "noise.log").write_text("cg_cancel_db = 99.0\n")
+
+    rows = table_cells(build([run])[0], "4. Printed figures")
+
+    assert rows["noise.cg_cancel_db"] == ["16.35", "15.1", "17"]
+
+
 def test_two_runs_give_a_view_column(tmp_path):
     extracted = tmp_path / "extracted"
     shutil.copytree(CASES / "corner_run", extracted)
