@@ -7,33 +7,16 @@
 # and it writes build/layout/lna_core.mag, its generator cells and
 # lna_core_magic.gds, which layout/fix_gds.py completes for LVS.
 #
-# Gate geometry of M1 to M4, for their gate resistance.  Every finger is
-# 3 um wide and 0.13 um long, and its poly is contacted at both ends by
-# one 0.16 um contact.  Each unit joins its contacts with a 0.16 um
-# Metal1 bar at either end, fed through Via1 at every other strip (nf/2
-# feeds on the drain side, nf/2 + 1 on the source side of an nf-finger
-# unit) from 1.0 um Metal3 and Metal4 gate tracks along both sides of
-# the row.  The two tracks of a gate meet in a 1.2 um Metal4 strap in
-# the lane beside the gate's plates.
-#
-#   Device   Fingers   Units     Parallel feeds
-#   M1       60        6 x 10    66
-#   M2       60        10 x 6    70
-#   M3       6         3 x 2     9
-#   M4       24        4 x 6     28
-#
-# rfin route, from the pin at the foot of the TopMetal1 riser, with the
-# kit's typical sheet and via resistances (TopMetal2 11, TopMetal1 18,
-# Metal2 to Metal5 88 mohm/sq; TopVia1 2.2, Via2 to Via4 9 ohm a cut):
-#
-#   To                 Path                                          ohm
-#   M1's sources       bus 0.014, via stack 0.027, strips 0.093      0.134
-#   C0                 TopMetal1 0.047, with TopMetal2 0.045,        0.109
-#                      spine 0.017
-#   C3                 bus to the lane 0.094, lane riser 0.008       0.102
-#   C4                 bus to the lane 0.094, lane riser 0.045       0.139
-#
-# The four paths add to 0.48 ohm, shared stretches counted in each.
+# Every finger is 3 um wide and 0.13 um long, and its poly is contacted
+# at both ends by one contact, which a 0.16 um Metal1 bar joins along
+# the unit.  The bars at the two ends of a unit are tied by Metal1 links
+# in the gaps beside it.  The CG units (M1, M2) are fed on the drain
+# side, so that no gate metal runs between their source strips, and the
+# CS units (M3, M4) on the source side, so that none runs between their
+# drain strips.  A feed is a stub from a bar or link through Via1,
+# Metal2 and Via2 into a Metal3 and Metal4 gate track, at every other
+# strip and at every link.  The track meets its capacitor's Metal5
+# (CG1, CG2, C3, C4) through Via4 at one end.
 
 
 # ======================================================================
@@ -50,39 +33,63 @@ set m4_fingers      24
 set dummy_fingers   2
 
 # rows: fingers per unit and unit order, A the CG device, B the CS device
-set nrow_units      {A 10 B 2}
-set nrow_pattern    {A B A A B A A B A}
-set prow_units      {A 6 B 6}
-set prow_pattern    {A A B A A B A A B A A B A A}
+set nrow_units      {A 10 B 6}
+set nrow_pattern    {A A A B A A A}
+set prow_units      {A 6 B 24}
+set prow_pattern    {A A A A A B A A A A A}
 
 # resistors: width, length and series segments
 set rs_w 1.0   ;  set rs_l 3.21   ;  set rs_segments 1
-set rd_w 1.0   ;  set rd_l 3.21   ;  set rd_segments 1
-set rt_w 1.0   ;  set rt_l 26.0   ;  set rt_segments 1
+set rd_w 1.0   ;  set rd_l 2.568  ;  set rd_segments 1
+set rt_w 1.0   ;  set rt_l 52.0   ;  set rt_segments 1
 set r3_w 0.5   ;  set r3_l 10.0   ;  set r3_segments 1
 set r4_w 0.5   ;  set r4_l 100.0  ;  set r4_segments 4
 
 # MIM plates: side and count
-set c0_plate        26.0  ;  set c0_plates      16
-set out_plate       26.0  ;  set c1_plates      4  ;  set c2_plates  4  ;  set c5_plates  8
-set c3_plate        18.5  ;  set c3_plates      4
-set c4_plate        26.0  ;  set c4_plates      4
+set c0_plate        30.0  ;  set c0_plates      12
+set c3_plate        26.0  ;  set c3_plates      2
+set c4_plate        30.0  ;  set c4_plates      3
+set out_plate       26.0  ;  set c1_plates      8  ;  set c2_plates  8  ;  set c5_plates  4
+set csh_plate       20.0
 set cg_plate        29.0  ;  set cg_plates      4
 set decap_plate     26.0  ;  set decap_plates   16
-set plate_gap       1.5
+set plate_gap       0.1
+set island_gap      2.0
+
+# TopMetal2 straps over the plates
+set strap_h         5.0
+
+# Source and drain contacts cover 60 % of a finger, and their Via1 40 %
+# at the end the strip leaves from, so that drain and source metal run
+# beside each other only briefly (that coupling loads rfin and s2).
+set contact_cover   60
+set strip_cover     40
 
 # wiring
-set unit_gap        0.5
-set strip_cover     60
+set unit_gap        0.8
+set link_w_max      0.36
 set track_gap       1.0
-set gate_track_h    1.0
+set gate_track_h    1.5
+set cs_track_h      1.5
 set drain_bus_h     1.5
 set csd_bus_h       1.5
-set rfin_bus_h      4.0
-set s2_bus_h        3.0
+set rfin_bus_h      2.5
+set s2_bus_h        1.5
 set rail_bus_h      1.2
-set lane_w          10.0
+set lane_l          7.5
+set lane_r          13.0
+set feed_w          3.0
+set foot_w          3.0
+set strap_len       3.6
+set tab_len         3.0
+set arm_h           4.5
 set block_gap       4.0
+set rfin_gap        8.0   ;# C0 to the decap
+
+# outn carries TopMetal2 dummy straps of this length below its plates,
+# against the twelve more plate tops on outp (sized on the extracted
+# netlist for equal capacitance to ground)
+set outn_dummy_l    75.0
 
 # ======================================================================
 # Drawing helpers
@@ -152,8 +159,9 @@ proc port_label {name layer x0 y0 x1 y1 index} {
 # pattern's order, dummies at both ends and a tie column on each side of
 # every B unit, all inside one tie ring.  Drains leave the row on one
 # side and sources on the other, both on Metal2 strips up to Metal3
-# tracks.  Gate bars are contacted at both ends of every finger and fed
-# from the tracks on both sides.
+# tracks.  A units put drains on their end strips, B units sources, so
+# that the bar links beside a unit run along its own drain (A) or its
+# source (B) and never along the other device's net.
 
 set half_w    [expr {$finger_w / 2.0}]
 set pitch     [expr {$gate_l + 2 * [dict get $sg13g2::ruleset gate_to_diffcont]}]
@@ -163,6 +171,8 @@ set ring_in   [expr {$half_w + 0.6}]
 set ring_out  [expr {$ring_in + $ring_w}]
 set track_in  [expr {$half_w + 0.7}]
 set pad_in    [expr {$half_w + 0.19}]
+set bar_in    [expr {$half_w + 0.14}]
+set bar_out   [expr {$half_w + 0.30}]
 
 proc activ_width {fingers} {
     global pitch
@@ -184,16 +194,19 @@ proc row_slots {pattern} {
     return $slots
 }
 
-proc row_width {slots units} {
-    global dummy_fingers tie_w unit_gap
-    set width 0.0
-    foreach slot $slots {
-        switch $slot {
-            T {set width [expr {$width + $tie_w}]}
-            D {set width [expr {$width + [activ_width $dummy_fingers]}]}
-            default {set width [expr {$width + [activ_width [dict get $units $slot]]}]}
-        }
+proc slot_width {slot units} {
+    global dummy_fingers tie_w
+    switch $slot {
+        T {return $tie_w}
+        D {return [activ_width $dummy_fingers]}
+        default {return [activ_width [dict get $units $slot]]}
     }
+}
+
+proc row_width {slots units} {
+    global unit_gap
+    set width 0.0
+    foreach slot $slots {set width [expr {$width + [slot_width $slot $units]}]}
     return [expr {$width + ([llength $slots] - 1) * $unit_gap}]
 }
 
@@ -211,34 +224,38 @@ proc tie_box {type x0 y0 x1 y1} {
 
 # Draws one row whose left Activ edge is x0 and whose finger centre line
 # is cy.  side is +1 where drains leave upwards.  nets maps A, B to
-# {drain source gate}.  Returns strips and gate stubs as {x net side}.
+# {drain source gate}.  Returns strips and gate stubs as {x net side},
+# the units as {slot x0 x1 fingers} and the bar links.
 proc draw_row {type prefix x0 cy side units pattern nets} {
     global half_w pitch tie_w unit_gap ring_in ring_out ring_w dummy_fingers
-    global gate_l finger_w pad_in strip_cover
+    global gate_l finger_w pad_in strip_cover contact_cover bar_in bar_out link_w_max
     set device [expr {$type eq "nmos" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
     set overhang [expr {$type eq "nmos" ? 0.0 : 0.31}]
     set slots [row_slots $pattern]
-    if {$side > 0} {
-        set drain_via -$strip_cover; set source_via +$strip_cover
-    } else {
-        set drain_via +$strip_cover; set source_via -$strip_cover
-    }
     set strips {}
     set stubs {}
+    set drawn {}
+    set edges {}
     set x $x0
     set count 0
     foreach slot $slots {
+        set width [slot_width $slot $units]
         if {$slot eq "T"} {
             tie_box $type $x [expr {$cy - $ring_in}] [expr {$x + $tie_w}] [expr {$cy + $ring_in}]
+            lappend edges [list T $x [expr {$x + $tie_w}]]
             set x [expr {$x + $tie_w + $unit_gap}]
             continue
         }
         set fingers [expr {$slot eq "D" ? $dummy_fingers : [dict get $units $slot]}]
-        set width [activ_width $fingers]
+
+        # even strips: drains of A units, sources of B units
+        set even_side [expr {$slot eq "B" ? -$side : $side}]
+        set even_via [expr {$even_side > 0 ? "-" : "+"}]$strip_cover
+        set odd_via [expr {$even_side > 0 ? "+" : "-"}]$strip_cover
         set extent [place ${prefix}[incr count] $device [expr {$x - $overhang}] \
                         [expr {$cy - $half_w - 0.37}] \
-                        w $finger_w l $gate_l nf $fingers guard 0 conn_gates 1 viagate 0 \
-                        viadrn $drain_via viasrc $source_via]
+                        w $finger_w l $gate_l nf $fingers guard 0 conn_gates 1 viagate 0 diffcov $contact_cover \
+                        viadrn $even_via viasrc $odd_via]
         if {abs([lindex $extent 2] - $x - $width - $overhang) > 0.001} {
             error "unexpected extent $extent of a $fingers finger $device"
         }
@@ -252,28 +269,67 @@ proc draw_row {type prefix x0 cy side units pattern nets} {
                 continue
             }
             lassign [dict get $nets $slot] drain source gate
-            if {$k % 2 == 0} {
-                lappend strips [list $xs $drain $side]
-                lappend stubs [list $xs $gate [expr {-$side}]]
+            if {$slot eq "A"} {
+                set even_net $drain; set odd_net $source
             } else {
-                lappend strips [list $xs $source [expr {-$side}]]
-                lappend stubs [list $xs $gate $side]
+                set even_net $source; set odd_net $drain
+            }
+            if {$k % 2 == 0} {
+                lappend strips [list $xs $even_net $even_side]
+            } else {
+                lappend strips [list $xs $odd_net [expr {-$even_side}]]
+                lappend stubs [list $xs $gate $even_side]
             }
         }
         if {$slot eq "D"} {
             foreach sign {1 -1} {
-                paint_box m1 $x [expr {$cy + $sign * ($half_w + 0.14)}] [expr {$x + $width}] \
+                paint_box m1 $x [expr {$cy + $sign * $bar_in}] [expr {$x + $width}] \
                     [expr {$cy + $sign * ($ring_in + 0.05)}]
             }
+            lappend edges [list D $x [expr {$x + $width}]]
+        } else {
+            lappend edges [list $slot $x [expr {$x + $width}]]
+            lappend drawn [list $slot $x [expr {$x + $width}] $fingers]
         }
         set x [expr {$x + $width + $unit_gap}]
     }
     set x1 [expr {$x - $unit_gap}]
 
-    # gate pads: Metal1 from the bar outwards, via1 clear of the strip ends
+    # Bar links: Metal1 in the gap beside every unit end, joined to both
+    # bars of the unit; two units of one device share the link between them
+    set links {}
+    for {set k 0} {$k < [llength $edges] - 1} {incr k} {
+        lassign [lindex $edges $k] left - left_x1
+        lassign [lindex $edges [expr {$k + 1}]] right right_x0 -
+        set ends {}
+        if {$left in {A B}} {lappend ends $left}
+        if {$right in {A B} && $right ni $ends} {lappend ends $right}
+        if {[llength $ends] == 0} continue
+        if {[llength $ends] > 1} {error "units of two devices share a gap"}
+        set room [expr {$right_x0 - $left_x1 - 0.44}]
+        set link_w [expr {min($link_w_max, floor($room * 100.0) / 100.0)}]
+        if {$link_w < 0.16} {error "no room for a bar link at $left_x1"}
+        set mid [expr {($left_x1 + $right_x0) / 2.0}]
+        set lx0 [expr {$mid - $link_w / 2.0}]
+        set lx1 [expr {$mid + $link_w / 2.0}]
+        paint_box m1 $lx0 [expr {$cy - $bar_out}] $lx1 [expr {$cy + $bar_out}]
+        foreach sign {1 -1} {
+            set y0 [expr {$cy + $sign * $bar_in}]
+            set y1 [expr {$cy + $sign * ($bar_in + 0.16)}]
+            if {$left in {A B}} {paint_box m1 [expr {$left_x1 - 0.15}] $y0 $lx1 $y1}
+            if {$right in {A B}} {paint_box m1 $lx0 $y0 [expr {$right_x0 + 0.15}] $y1}
+        }
+        set unit [lindex $ends 0]
+        lappend links [list $unit $link_w]
+        lappend stubs [list $mid [lindex [dict get $nets $unit] 2] \
+                           [expr {$unit eq "B" ? -$side : $side}]]
+    }
+
+    # gate pads: Metal1 from the bar or link outwards, via1 clear of the
+    # strip ends
     foreach stub $stubs {
         lassign $stub xs net sign
-        paint_box m1 [expr {$xs - 0.145}] [expr {$cy + $sign * ($half_w + 0.14)}] \
+        paint_box m1 [expr {$xs - 0.145}] [expr {$cy + $sign * $bar_in}] \
             [expr {$xs + 0.145}] [expr {$cy + $sign * ($pad_in + 0.205)}]
         paint_box via1 [expr {$xs - 0.1}] [expr {$cy + $sign * $pad_in}] \
             [expr {$xs + 0.1}] [expr {$cy + $sign * ($pad_in + 0.2)}]
@@ -294,23 +350,33 @@ proc draw_row {type prefix x0 cy side units pattern nets} {
     }
     set gates {}
     foreach slot {A B} {lappend gates [lindex [dict get $nets $slot] 2]}
-    return [dict create strips $strips stubs $stubs gates $gates x0 $rx0 x1 $rx1]
+    return [dict create strips $strips stubs $stubs gates $gates x0 $rx0 x1 $rx1 \
+                units $drawn links $links]
 }
 
 # Metal3 tracks on one side of a row, innermost first, each {net height
-# x0 x1 top ?gap?} with top the highest metal of its stack and gap any
-# extra space before it.  Gate tracks come first.  Strips and stubs of
-# the side reach their net's track on Metal2.  Returns net -> {near far}.
+# x0 x1 top ?gap? ?shared?} with top the highest metal of its stack, gap
+# any extra space before it and shared set on a track that the other
+# row's strips reach from the far side, so that each row's strips stop
+# short of its middle.  The gate track comes first.  Strips and stubs of
+# the side reach their net's track on Metal2.  Returns net -> {near far
+# x0 x1}.
 proc draw_tracks {row cy side tracks} {
     global half_w track_in track_gap pad_in
     set edge [expr {$cy + $side * $track_in}]
     set gate_edge $edge
     set spans {}
+    set reach {}
     foreach track $tracks {
-        lassign $track net height tx0 tx1 top gap
+        lassign $track net height tx0 tx1 top gap shared
         if {$gap ne ""} {set edge [expr {$edge + $side * $gap}]}
         set far [expr {$edge + $side * $height}]
-        dict set spans $net [list $edge $far]
+        dict set spans $net [list $edge $far $tx0 $tx1]
+        if {$shared ne ""} {
+            dict set reach $net [expr {$edge + $side * ($height / 2.0 - 0.105)}]
+        } else {
+            dict set reach $net $far
+        }
         stack $tx0 $edge $tx1 $far 3 $top
         if {[lsearch [dict get $row gates] $net] >= 0} {set gate_edge $far}
         set edge [expr {$far + $side * $track_gap}]
@@ -318,8 +384,9 @@ proc draw_tracks {row cy side tracks} {
     foreach stub [dict get $row stubs] {
         lassign $stub xs net sign
         if {$sign != $side} continue
-        lassign [dict get $spans $net] near far
-        paint_box m2 [expr {$xs - 0.145}] [expr {$cy + $sign * $pad_in}] [expr {$xs + 0.145}] $far
+        lassign [dict get $spans $net] near far tx0 tx1
+        if {$xs < $tx0 + 0.2 || $xs > $tx1 - 0.2} {error "stub at $xs is off the $net track"}
+        paint_box m2 [expr {$xs - 0.1}] [expr {$cy + $sign * ($pad_in - 0.05)}] [expr {$xs + 0.1}] $far
         paint_box via2 [expr {$xs - 0.1}] [expr {$near + $side * 0.05}] \
             [expr {$xs + 0.1}] [expr {$far - $side * 0.05}]
     }
@@ -327,7 +394,9 @@ proc draw_tracks {row cy side tracks} {
         lassign $strip xs net sign
         if {$sign != $side} continue
         if {![dict exists $spans $net]} {error "no track for $net"}
-        lassign [dict get $spans $net] near far
+        lassign [dict get $spans $net] near - tx0 tx1
+        set far [dict get $reach $net]
+        if {$xs < $tx0 + 0.2 || $xs > $tx1 - 0.2} {error "strip at $xs is off the $net track"}
         paint_box m2 [expr {$xs - 0.1}] [expr {$cy + $sign * ($half_w - 0.3)}] [expr {$xs + 0.1}] $far
         set half 0.1
         if {$side * ($near - $gate_edge) > 0} {
@@ -346,6 +415,8 @@ proc draw_tracks {row cy side tracks} {
 
 # The csd bus, shared by both rows' CS drains, lies on y = 0.  The NMOS
 # row is below it with drains up, the PMOS row above with drains down.
+# The CS unit sits in the middle of each row, so that its gate track on
+# the source side only has to run from there to the row's left end.
 
 # a stale lna_core.mag would be loaded and drawn over
 file mkdir build/layout
@@ -360,6 +431,7 @@ foreach {device fingers units pattern} [list \
     set slot [expr {$device in {M1 M2} ? "A" : "B"}]
     set drawn [expr {[llength [lsearch -all $pattern $slot]] * [dict get $units $slot]}]
     if {$drawn != $fingers} {error "$device: pattern draws $drawn fingers, not $fingers"}
+    if {[lreverse $pattern] ne $pattern} {error "$device: pattern is not symmetric"}
 }
 
 proc side_depth {heights} {
@@ -369,7 +441,7 @@ proc side_depth {heights} {
     return [expr {$depth - $track_gap}]
 }
 
-set nrow_y    [expr {$csd_bus_h / 2.0 - [side_depth [list $gate_track_h $gate_track_h $drain_bus_h $csd_bus_h]]}]
+set nrow_y    [expr {$csd_bus_h / 2.0 - [side_depth [list $gate_track_h $drain_bus_h $csd_bus_h]]}]
 set prow_y    [expr {-$nrow_y}]
 set nrow_x    [expr {-[row_width [row_slots $nrow_pattern] $nrow_units] / 2.0}]
 set prow_x    [expr {-[row_width [row_slots $prow_pattern] $prow_units] / 2.0}]
@@ -379,37 +451,46 @@ set nrow [draw_row nmos XN $nrow_x $nrow_y 1 $nrow_units $nrow_pattern \
 set prow [draw_row pmos XP $prow_x $prow_y -1 $prow_units $prow_pattern \
               {A {d2 s2 vg2} B {csd vdd g4}}]
 
-# Lanes left and right of the rows carry the gate straps and RD1, RD2.
-# CS gates (g3, g4) leave to the left, CG gates (vg1, vg2) to the right.
+proc unit_span {row slot} {
+    set x0 1e9; set x1 -1e9
+    foreach unit [dict get $row units] {
+        lassign $unit name ux0 ux1
+        if {$name ne $slot} continue
+        set x0 [expr {min($x0, $ux0)}]
+        set x1 [expr {max($x1, $ux1)}]
+    }
+    return [list $x0 $x1]
+}
+
+# The left lane carries RT1 and the foot of the rfin spine, the right
+# lane the CG gate straps, RD1, RD2 and the vss trunk.
 set rows_x0   [expr {min([dict get $nrow x0], [dict get $prow x0])}]
 set rows_x1   [expr {max([dict get $nrow x1], [dict get $prow x1])}]
-set lane_x0   [expr {$rows_x0 - $lane_w}]
-set lane_x1   [expr {$rows_x1 + $lane_w}]
-set strap_l   [expr {$rows_x0 - 1.5}]
+set lane_x0   [expr {$rows_x0 - $lane_l}]
+set lane_x1   [expr {$rows_x1 + $lane_r}]
 set strap_r   [expr {$rows_x1 + 1.5}]
-set res_l     [expr {$rows_x0 - 6.0}]
 set res_r     [expr {$rows_x1 + 6.0}]
+set foot_x0  [expr {$lane_x0 + 1.0}]
+set foot_x1  [expr {$foot_x0 + $foot_w}]
+set g3_x1     [expr {[lindex [unit_span $nrow B] 1] + 1.0}]
+set r4_x      [expr {$rfin_gap / 2.0 + 15.0}]
 
 foreach {row cy side_tracks} [list \
         $nrow $nrow_y [list 1 [list \
             [list vg1 $gate_track_h [dict get $nrow x0] [expr {$strap_r + 0.6}] 4] \
-            [list g3  $gate_track_h [expr {$strap_l - 0.6}] [dict get $nrow x1] 4] \
             [list d1  $drain_bus_h [dict get $nrow x0] [expr {$res_r + 1.5}] 3] \
-            [list csd $csd_bus_h [dict get $prow x0] [dict get $prow x1] 3]] \
+            [list csd $csd_bus_h [dict get $prow x0] [dict get $prow x1] 3 "" 1]] \
           -1 [list \
-            [list vg1 $gate_track_h [dict get $nrow x0] [expr {$strap_r + 0.6}] 4] \
-            [list g3  $gate_track_h [expr {$strap_l - 0.6}] [dict get $nrow x1] 4] \
-            [list rfin $rfin_bus_h $rows_x0 [dict get $nrow x1] 6] \
-            [list vss $rail_bus_h [expr {$res_l - 1.5}] [expr {$lane_x1 - 1.0}] 3]]] \
+            [list g3  $cs_track_h [expr {$lane_x0 + 0.2}] $g3_x1 4] \
+            [list rfin $rfin_bus_h [expr {$lane_x0 - 0.5}] [dict get $nrow x1] 4] \
+            [list vss $rail_bus_h [dict get $nrow x0] [expr {$lane_x1 - 1.0}] 3]]] \
         $prow $prow_y [list -1 [list \
             [list vg2 $gate_track_h [dict get $prow x0] [expr {$strap_r + 0.6}] 4] \
-            [list g4  $gate_track_h [expr {$strap_l - 0.6}] [dict get $prow x1] 4] \
-            [list d2  $drain_bus_h [expr {$res_l - 1.5}] [dict get $prow x1] 3] \
-            [list csd $csd_bus_h [dict get $prow x0] [dict get $prow x1] 3]] \
+            [list d2  $drain_bus_h [dict get $prow x0] [expr {$res_r + 5.5}] 3] \
+            [list csd $csd_bus_h [dict get $prow x0] [dict get $prow x1] 3 "" 1]] \
           1 [list \
-            [list vg2 $gate_track_h [dict get $prow x0] [expr {$strap_r + 0.6}] 4] \
-            [list g4  $gate_track_h [expr {$strap_l - 0.6}] [dict get $prow x1] 4] \
-            [list s2  $s2_bus_h [dict get $prow x0] [dict get $prow x1] 5] \
+            [list g4  $cs_track_h [expr {$lane_x0 + 0.2}] [expr {$r4_x + 2.5}] 4] \
+            [list s2  $s2_bus_h [dict get $prow x0] [dict get $prow x1] 4] \
             [list vdd $rail_bus_h [dict get $prow x0] [expr {$res_r + 1.5}] 3 0.25]]]] {
     foreach {side tracks} $side_tracks {
         set spans [draw_tracks $row $cy $side $tracks]
@@ -419,44 +500,63 @@ foreach {row cy side_tracks} [list \
 
 proc span {net side upper} {
     global track_spans
-    return [lsort -real [dict get $track_spans $net,$side,$upper]]
+    return [lsort -real [lrange [dict get $track_spans $net,$side,$upper] 0 1]]
 }
 
-# gate straps join each gate's tracks on both sides of its row
-foreach {net x upper} [list g3 $strap_l 0 g4 $strap_l 1 vg1 $strap_r 0 vg2 $strap_r 1] {
-    set inner [expr {$upper ? -1 : 1}]
-    lassign [span $net $inner $upper] a0 a1
-    lassign [span $net [expr {-$inner}] $upper] b0 b1
-    stack [expr {$x - 0.6}] [expr {min($a0, $b0)}] [expr {$x + 0.6}] [expr {max($a1, $b1)}] 4 4
+# CG gate straps at the right ends of their tracks
+foreach {net upper side} {vg1 0 1 vg2 1 -1} {
+    lassign [span $net $side $upper] a0 a1
+    stack [expr {$strap_r + 0.6 - $strap_len}] $a0 [expr {$strap_r + 0.6}] $a1 3 5
 }
 
 # ======================================================================
 # MIM plates
 # ======================================================================
 
-# cols x rows plates whose joined Metal5 starts at (x, y).  Returns the
-# Metal5 box and each plate's centre.
-proc draw_plates {prefix plate count cols x y} {
+# Plates on a grid of cells, each {col row} counted from the lower left
+# at (x, y), with Metal5 filling the gaps between neighbours.  Returns
+# the Metal5 box and each plate's centre.
+proc draw_plates {prefix plate cells x y} {
     global plate_gap
     set size  [expr {$plate + 1.2}]
     set pitch [expr {$size + $plate_gap}]
-    set rows  [expr {($count + $cols - 1) / $cols}]
     set centres {}
-    for {set k 0} {$k < $count} {incr k} {
-        set px [expr {$x + ($k % $cols) * $pitch}]
-        set py [expr {$y + ($k / $cols) * $pitch}]
-        place ${prefix}[expr {$k + 1}] cap_cmim $px $py w $plate l $plate
+    set x1 $x; set y1 $y
+    set k 0
+    foreach cell $cells {
+        lassign $cell col row
+        set px [expr {$x + $col * $pitch}]
+        set py [expr {$y + $row * $pitch}]
+        place ${prefix}[incr k] cap_cmim $px $py w $plate l $plate
         lappend centres [list [expr {$px + $size / 2.0}] [expr {$py + $size / 2.0}]]
-    }
-    set x1 [expr {$x + $cols * $pitch - $plate_gap}]
-    set y1 [expr {$y + $rows * $pitch - $plate_gap}]
-    for {set c 1} {$c < $cols} {incr c} {
-        paint_box m5 [expr {$x + $c * $pitch - $plate_gap}] $y [expr {$x + $c * $pitch}] $y1
-    }
-    for {set r 1} {$r < $rows} {incr r} {
-        paint_box m5 $x [expr {$y + $r * $pitch - $plate_gap}] $x1 [expr {$y + $r * $pitch}]
+        set x1 [expr {max($x1, $px + $size)}]
+        set y1 [expr {max($y1, $py + $size)}]
+        if {[list [expr {$col + 1}] $row] in $cells} {
+            paint_box m5 [expr {$px + $size}] $py [expr {$px + $pitch}] [expr {$py + $size}]
+        }
+        if {[list $col [expr {$row + 1}]] in $cells} {
+            paint_box m5 $px [expr {$py + $size}] [expr {$px + $size}] [expr {$py + $pitch}]
+        }
+        if {[list [expr {$col + 1}] $row] in $cells && [list $col [expr {$row + 1}]] in $cells
+                && [list [expr {$col + 1}] [expr {$row + 1}]] in $cells} {
+            paint_box m5 [expr {$px + $size}] [expr {$py + $size}] [expr {$px + $pitch}] \
+                [expr {$py + $pitch}]
+        }
     }
     return [dict create box [list $x $y $x1 $y1] centres $centres plate $plate]
+}
+
+# the first count cells of a grid cols wide, row by row from the bottom
+proc grid_cells {count cols} {
+    set cells {}
+    for {set k 0} {$k < $count} {incr k} {lappend cells [list [expr {$k % $cols}] [expr {$k / $cols}]]}
+    return $cells
+}
+
+proc block_size {plate cols rows} {
+    global plate_gap
+    set pitch [expr {$plate + 1.2 + $plate_gap}]
+    return [list [expr {$cols * $pitch - $plate_gap}] [expr {$rows * $pitch - $plate_gap}]]
 }
 
 # TopMetal2 strap across plates whose centres lie on y, with TopVia2
@@ -490,6 +590,26 @@ proc spine_plates {plates x0 x1 y0 y1} {
     }
 }
 
+# The rfin plates take TopMetal2 as wide as their TopVia2 allows, 5 um
+# short of the next row (TM2.bR).  Magic's extraction puts fringe from
+# the plates' TopMetal1 edges into the substrate through the filled
+# Metal5 gaps unless TopMetal2 covers those edges, all of it at rfin.
+proc wide_strap {plates} {
+    global plate_gap
+    set plate [dict get $plates plate]
+    return [expr {min($plate - 0.6, $plate + 1.2 + $plate_gap - 5.0)}]
+}
+
+# left edge of the plates on one row
+proc row_start {plates y} {
+    set x 1e9
+    foreach centre [dict get $plates centres] {
+        lassign $centre cx cy
+        if {abs($cy - $y) < 0.01} {set x [expr {min($x, $cx)}]}
+    }
+    return [expr {$x - ([dict get $plates plate] + 1.2) / 2.0}]
+}
+
 proc plate_rows {plates} {
     set rows {}
     foreach centre [dict get $plates centres] {
@@ -499,45 +619,47 @@ proc plate_rows {plates} {
     return [lsort -real $rows]
 }
 
-
 # ======================================================================
 # Floorplan
 # ======================================================================
 
-# C4 and C3 stand left of the lanes, CG2 and CG1 right of them, each next
-# to its gate strap.  C0 and the decap sit above, each joined to its bus
-# on top of the PMOS row by a Metal5 bridge.  The output plates lie
-# below the resistors, outp left and outn mirrored right of x = 0.
+# C4 and C3, whose bottom plates are the CS gates, stand left of the
+# left lane at the heights of their gate tracks, with C0 right above C4
+# so that one TopMetal2 spine joins all the rfin plates.  CG2 and CG1
+# stand right of the right lane, and the decap above them.  C0 and the
+# decap are joined to their buses on top of the PMOS row by Metal5
+# bridges.  Csh hangs on the csd feeder just under the NMOS row.  The
+# output plates lie below, outp left and outn mirrored right of x = 0.
 
-if {$c1_plates != $c2_plates || $c5_plates != $c1_plates + $c2_plates || $c5_plates % 4 != 0} {
-    error "C1 and C2 need equal plates, C5 their sum, in rows of four"
-}
-
-proc block_extent {plate count cols} {
-    global plate_gap
-    set pitch [expr {$plate + 1.2 + $plate_gap}]
-    set rows  [expr {($count + $cols - 1) / $cols}]
-    return [list [expr {$cols * $pitch - $plate_gap}] [expr {$rows * $pitch - $plate_gap}]]
+if {$c1_plates != 8 || $c2_plates != 8 || $c5_plates != 4} {
+    error "the output blocks are drawn for eight plates in C1 and C2 and four in C5"
 }
 
 set vss_far   [lindex [span vss -1 0] 0]
 set vdd_far   [lindex [span vdd 1 1] 1]
 set half_gap  [expr {$block_gap / 2.0}]
 
-lassign [block_extent $c4_plate $c4_plates 2] c4_w c4_h
-set c4 [draw_plates XC4 $c4_plate $c4_plates 2 [expr {$lane_x0 - $c4_w}] $half_gap]
-lassign [block_extent $c3_plate $c3_plates 2] c3_w c3_h
-set c3 [draw_plates XC3 $c3_plate $c3_plates 2 [expr {$lane_x0 - $c3_w}] [expr {-$half_gap - $c3_h}]]
-lassign [block_extent $cg_plate $cg_plates 2] cg_w cg_h
-set cg2 [draw_plates XCG2 $cg_plate $cg_plates 2 $lane_x1 $half_gap]
-set cg1 [draw_plates XCG1 $cg_plate $cg_plates 2 $lane_x1 [expr {-$half_gap - $cg_h}]]
+lassign [block_size $c4_plate 3 1] c4_w c4_h
+set c4 [draw_plates XC4 $c4_plate [grid_cells $c4_plates 3] [expr {$lane_x0 - $c4_w}] $half_gap]
+lassign [block_size $c3_plate 2 1] c3_w c3_h
+set c3 [draw_plates XC3 $c3_plate [grid_cells $c3_plates 2] [expr {$lane_x0 - $c3_w}] \
+            [expr {-$half_gap - $c3_h}]]
 
-lassign [block_extent $c0_plate $c0_plates 4] c0_w c0_h
-lassign [block_extent $decap_plate $decap_plates 4] decap_w decap_h
-set top_y     [expr {max($half_gap + max($c4_h, $cg_h), $vdd_far) + $block_gap}]
-set c0 [draw_plates XC0 $c0_plate $c0_plates 4 [expr {-$half_gap - $c0_w}] $top_y]
-set decap [draw_plates XCD $decap_plate $decap_plates 4 $half_gap $top_y]
+lassign [block_size $cg_plate 2 2] cg_w cg_h
+set cg2 [draw_plates XCG2 $cg_plate [grid_cells $cg_plates 2] $lane_x1 $half_gap]
+set cg1 [draw_plates XCG1 $cg_plate [grid_cells $cg_plates 2] $lane_x1 [expr {-$half_gap - $cg_h}]]
 
+set inner_off [expr {$half_gap + 0.5 * ($out_plate + 1.2)}]
+lassign [block_size $csh_plate 1 1] csh_w csh_h
+set csh [draw_plates XCSH $csh_plate {{0 0}} [expr {$inner_off - $csh_w / 2.0}] \
+             [expr {$vss_far - $block_gap - $csh_h}]]
+
+lassign [block_size $c0_plate 4 3] c0_w c0_h
+lassign [block_size $decap_plate 4 4] decap_w decap_h
+set top_y [expr {[lindex [dict get $cg2 box] 3] + $block_gap}]
+set c0_y  [expr {max([lindex [dict get $c4 box] 3], $vdd_far) + $block_gap}]
+set c0 [draw_plates XC0 $c0_plate [grid_cells $c0_plates 4] [expr {-$rfin_gap / 2.0 - $c0_w}] $c0_y]
+set decap [draw_plates XCD $decap_plate [grid_cells $decap_plates 4] [expr {$rfin_gap / 2.0}] $top_y]
 
 # ======================================================================
 # Resistors
@@ -575,24 +697,31 @@ proc pad_up {pad {top 3}} {
     stack [expr {$x - 0.2}] [expr {$y - 0.185}] [expr {$x + 0.2}] [expr {$y + 0.185}] 2 $top
 }
 
-set bridge_x    [expr {max($half_gap, [dict get $prow x1] - 29.0)}]
+set bridge_x    [expr {$rfin_gap / 2.0 + 1.0}]
 set res_y_top   [expr {$vdd_far + 2.5}]
 set res_y_bot   [expr {$vss_far - 2.5}]
+lassign [span d2 -1 1] d2_y0 d2_y1
+lassign [span d1 1 0] d1_y0 d1_y1
 
-# RD2 and RD1 across the axis in the lanes
-lassign [draw_resistor XRD2 rppd $rd_w $rd_l $rd_segments [expr {$res_l - 1.3}] -3.0] rd2_a rd2_b
-lassign [draw_resistor XRD1 rppd $rd_w $rd_l $rd_segments [expr {$res_r - 1.3}] -3.0] rd1_a rd1_b
+# RD1 and RD2 in the right lane, RD1's bottom pad on the d1 bus and
+# RD2's top pad on the d2 bus (the generator's rppd extent is l + 2.9
+# tall, with its pads 1.21 in)
+lassign [draw_resistor XRD2 rppd $rd_w $rd_l $rd_segments [expr {$res_r + 2.5}] \
+             [expr {($d2_y0 + $d2_y1) / 2.0 - $rd_l - 1.69}]] rd2_a rd2_b
+lassign [draw_resistor XRD1 rppd $rd_w $rd_l $rd_segments [expr {$res_r - 1.3}] \
+             [expr {($d1_y0 + $d1_y1) / 2.0 - 1.21}]] rd1_a rd1_b
 
-# R4 above the PMOS row, RS2 and RT2 beside it under the vdd bridge
-lassign [draw_resistor XR4 rhigh $r4_w $r4_l $r4_segments [expr {$rows_x0 + 1.0}] $res_y_top] r4_a r4_b
+# RS2, RT2 and R4 above the PMOS row under the vdd bridge
+lassign [draw_resistor XR4 rhigh $r4_w $r4_l $r4_segments $r4_x $res_y_top] r4_a r4_b
 lassign [draw_resistor XRS2 rppd $rs_w $rs_l $rs_segments [expr {$bridge_x + 1.0}] $res_y_top] rs2_a rs2_b
 lassign [draw_resistor XRT2 rppd $rt_w $rt_l $rt_segments [expr {$bridge_x + 5.0}] $res_y_top] rt2_a rt2_b
 
-# RS1 and RT1 under the NMOS row, outside its strips
+# RS1 under the NMOS row, RT1 standing in the left lane on the rfin bus
 lassign [draw_resistor XRS1 rppd $rs_w $rs_l $rs_segments [expr {$rows_x0 + 0.4}] \
              [expr {$res_y_bot - $rs_l - 2.4}]] rs1_a rs1_b
-lassign [draw_resistor XRT1 rppd $rt_w $rt_l $rt_segments [expr {$rows_x0 + 3.4}] \
-             [expr {$res_y_bot - $rt_l - 2.4}]] rt1_a rt1_b
+lassign [span rfin -1 0] rfin_y0 rfin_y1
+lassign [draw_resistor XRT1 rppd $rt_w $rt_l $rt_segments [expr {$lane_x0 + 1.3}] \
+             [expr {($rfin_y0 + $rfin_y1) / 2.0 - 1.21}]] rt1_a rt1_b
 
 # R3 under C3
 lassign [dict get $c3 box] c3_x0 c3_y0 c3_x1 c3_y1
@@ -603,20 +732,28 @@ lassign [draw_resistor XR3 rhigh $r3_w $r3_l $r3_segments [expr {$c3_x1 - 6.0}] 
 # Output plates
 # ----------------------------------------------------------------------
 
-# lowest of the blocks and resistors above, with room for the feeders
-set low_y [expr {min([lindex [dict get $cg1 box] 1], $c3_y0)}]
-foreach pad [list $rs1_a $rt1_a $r3_a] {set low_y [expr {min($low_y, [lindex $pad 1] - 2.0)}]}
-set bottom_y  [expr {$low_y - $block_gap}]
-lassign [block_extent $out_plate $c5_plates 4] out_w out_h
-set outp [draw_plates XCO $out_plate [expr {$c1_plates + $c2_plates}] 4 \
-              [expr {-$half_gap - $out_w}] [expr {$bottom_y - $out_h}]]
-set outn [draw_plates XC5 $out_plate $c5_plates 4 $half_gap [expr {$bottom_y - $out_h}]]
+# C1 takes the two outp columns next to x = 0 and C2 the outer two, each
+# its own bottom-plate island, and C5 takes one row mirrored in outn.
+# Top plates are the outputs.
+set low_y [expr {min([lindex [dict get $cg1 box] 1], $c3_y0, [lindex [dict get $csh box] 1])}]
+foreach pad [list $rs1_a $r3_a] {set low_y [expr {min($low_y, [lindex $pad 1] - 2.0)}]}
+set land_h     4.5
+set bottom_y   [expr {$low_y - $block_gap - $land_h - 6.0}]
+lassign [block_size $out_plate 2 4] island_w island_h
+lassign [block_size $out_plate 2 1] - row_h
+set out_y0     [expr {$bottom_y - $island_h}]
+set out_row_y0 [expr {$bottom_y - $row_h}]
+set c1 [draw_plates XC1 $out_plate [grid_cells $c1_plates 2] [expr {-$half_gap - $island_w}] $out_y0]
+set c2 [draw_plates XC2 $out_plate [grid_cells $c2_plates 2] \
+            [expr {-$half_gap - 2 * $island_w - $island_gap}] $out_y0]
+set c5i [draw_plates XC5I $out_plate [grid_cells 2 2] $half_gap $out_row_y0]
+set c5o [draw_plates XC5O $out_plate [grid_cells 2 2] [expr {$half_gap + $island_w + $island_gap}] \
+             $out_row_y0]
 
 # ======================================================================
 # Wiring
 # ======================================================================
 
-set feed_w      3.0
 set spine_w     5.0
 
 # tie rings to their rails at both row ends
@@ -639,116 +776,152 @@ proc drain_pad {net side upper x} {
     return $cy
 }
 
+# landing on a bottom-plate island above its top row: Metal5 tab, then
+# TopMetal1 and TopMetal2 clear of the plates' TopMetal1
+proc land {plates x} {
+    global land_h
+    lassign [dict get $plates box] - - - y1
+    paint_box m5 [expr {$x - 2.0}] [expr {$y1 - 0.5}] [expr {$x + 2.0}] [expr {$y1 + $land_h}]
+    stack [expr {$x - 1.6}] [expr {$y1 + $land_h - 3.2}] [expr {$x + 1.6}] [expr {$y1 + $land_h}] 5 7
+    return [expr {$y1 + $land_h}]
+}
+
 # ----------------------------------------------------------------------
 # Outputs
 # ----------------------------------------------------------------------
 
-# C1 takes the two outp columns next to x = 0 and C2 the outer two; C5
-# mirrors them in outn.  Each pair of columns has one TopMetal2 feeder
-# from the channel, so that outp and outn see the same wiring.
-lassign [dict get $outp box] op_x0 op_y0 op_x1 op_y1
-set column_pitch [expr {$out_plate + 1.2 + $plate_gap}]
-set inner_off [expr {$half_gap + 0.5 * ($out_plate + 1.2)}]
-set outer_off [expr {$inner_off + 2 * $column_pitch}]
+# One TopMetal2 feeder runs from each drain pad to its island, d1 and
+# csd straight down, d2 and the second csd pad round a bend, so that
+# outp and outn see the same wiring.
+set outer_off [expr {$inner_off + $island_w + $island_gap}]
 set bend_off  [expr {-$rows_x0 - 3.0}]
-set bend_y    [expr {$op_y1 + 3.0}]
+set bend_y    [expr {$bottom_y + $land_h + 3.5}]
 
-foreach {sign near_net near_side far_net far_side plates} [list \
-        -1 d1 1 d2 -1 $outp \
-         1 csd 1 csd -1 $outn] {
+foreach {sign near_net near_side far_net far_side near_plates far_plates} [list \
+        -1 d1 1 d2 -1 $c1 $c2 \
+         1 csd 1 csd -1 $c5i $c5o] {
     set xi [expr {$sign * $inner_off}]
     set xo [expr {$sign * $outer_off}]
     set xb [expr {$sign * $bend_off}]
     set yi [drain_pad $near_net $near_side [expr {$near_side < 0}] $xi]
     set yo [drain_pad $far_net $far_side [expr {$far_side < 0}] $xb]
     set h  [expr {$feed_w / 2.0}]
-    lassign [dict get $plates box] px0 py0 px1 py1
-    paint_box m7 [expr {$xi - $h}] $yi [expr {$xi + $h}] [expr {$py0 + 2.0}]
+    set li [land $near_plates $xi]
+    set lo [land $far_plates $xo]
+    paint_box m7 [expr {$xi - $h}] $yi [expr {$xi + $h}] $li
     paint_box m7 [expr {$xb - $h}] $yo [expr {$xb + $h}] [expr {$bend_y - $h}]
     paint_box m7 $xb [expr {$bend_y - $h}] $xo [expr {$bend_y + $h}]
-    paint_box m7 [expr {$xo - $h}] [expr {$bend_y + $h}] [expr {$xo + $h}] [expr {$py0 + 2.0}]
-    set split [expr {$sign < 0 ? $px1 - 2 * $column_pitch : $px0 + 2 * $column_pitch - $plate_gap}]
-    set left  [list [expr {$px0 + 0.8}] [expr {$split - 0.8}]]
-    set right [list [expr {$split + $plate_gap + 0.8}] [expr {$px1 - 0.8}]]
-    foreach row_y [plate_rows $plates] {
-        strap_plates $plates $row_y {*}$left
-        strap_plates $plates $row_y {*}$right
-    }
+    paint_box m7 [expr {$xo - $h}] [expr {$bend_y + $h}] [expr {$xo + $h}] $lo
+}
+
+# Top plates: a strap on every plate row across both islands, and a
+# spine over the island gap down to the port.  Below its one row outn
+# takes the mirrored spine and shorter dummy straps, so that both
+# outputs see the same capacitance to ground.
+lassign [dict get $c2 box] op_x0 op_y0 - op_y1
+lassign [dict get $c1 box] - - op_x1 -
+lassign [dict get $c5i box] on_x0 on_y0 - on_y1
+lassign [dict get $c5o box] - - on_x1 -
+set out_spine_x [expr {$half_gap + $island_w + $island_gap / 2.0}]
+foreach row_y [plate_rows $c1] {
+    strap_plates $c1 $row_y [expr {$op_x0 + 0.8}] [expr {$op_x1 - 0.8}] $strap_h
+    strap_plates $c2 $row_y [expr {$op_x0 + 0.8}] [expr {$op_x1 - 0.8}] $strap_h
+}
+foreach row_y [plate_rows $c5i] {
+    strap_plates $c5i $row_y [expr {$on_x0 + 0.8}] [expr {$on_x1 - 0.8}] $strap_h
+    strap_plates $c5o $row_y [expr {$on_x0 + 0.8}] [expr {$on_x1 - 0.8}] $strap_h
+}
+set out_rows [plate_rows $c1]
+set out_spine_y0 [expr {$op_y0 + 0.8}]
+paint_box m7 [expr {-$out_spine_x - $feed_w / 2.0}] $out_spine_y0 \
+    [expr {-$out_spine_x + $feed_w / 2.0}] [expr {[lindex $out_rows end] + $strap_h / 2.0}]
+paint_box m7 [expr {$out_spine_x - $feed_w / 2.0}] $out_spine_y0 \
+    [expr {$out_spine_x + $feed_w / 2.0}] [expr {[lindex $out_rows end] + $strap_h / 2.0}]
+foreach row_y [lrange $out_rows 0 end-1] {
+    paint_box m7 [expr {$out_spine_x - $outn_dummy_l / 2.0}] [expr {$row_y - 1.0}] \
+        [expr {$out_spine_x + $outn_dummy_l / 2.0}] [expr {$row_y + 1.0}]
 }
 
 # ----------------------------------------------------------------------
 # rfin
 # ----------------------------------------------------------------------
 
-# A TopMetal1 riser rises from the rfin bus over the rows and becomes a
-# TopMetal2 spine over C0, so that rfin reaches M1's sources and C0
-# without a TopVia2 in series.  C4 and C3 hang on a TopMetal1 and
-# TopMetal2 riser in the left lane, joined to the bus and to C0.
-lassign [span rfin -1 0] rfin_y0 rfin_y1
+# The rfin bus, on Metal3 and Metal4, rises at its left end in the lane
+# to TopMetal2 on C3's strap.  A TopMetal2 spine over the right column
+# of C3 and C4 joins the straps of C3, C4 and C0, so that no rfin metal
+# runs over bare field further than the gaps between the blocks.
 lassign [dict get $c0 box] c0_x0 c0_y0 c0_x1 c0_y1
-set rise_x0   [expr {-$inner_off + 3.4}]
-set rise_x1   [expr {-$half_gap - 1.0}]
-set rise_y1   [expr {$c0_y0 - 1.0}]
-set pads_top  [expr {[lindex [span d2 -1 1] 1] + 0.7}]
-paint_box m6 $rise_x0 $rfin_y0 $rise_x1 $rise_y1
-stack $rise_x0 [expr {$pads_top + 2.5}] $rise_x1 $rise_y1 6 7
-spine_plates $c0 $rise_x0 $rise_x1 $rise_y1 [expr {$c0_y1 - 0.8}]
+stack $foot_x0 $rfin_y0 $foot_x1 $rfin_y1 3 4
+stack $foot_x0 [expr {$rfin_y0 - 0.5}] $foot_x1 [expr {$rfin_y1 + 0.2}] 4 7
 foreach row_y [plate_rows $c0] {
-    strap_plates $c0 $row_y [expr {$c0_x0 + 0.8}] [expr {$c0_x1 - 0.8}]
+    strap_plates $c0 $row_y [expr {$c0_x0 + 0.8}] [expr {$c0_x1 - 0.8}] [wide_strap $c0]
+}
+foreach plates [list $c3 $c4] {
+    lassign [dict get $plates box] - - bx1 -
+    foreach row_y [plate_rows $plates] {
+        strap_plates $plates $row_y [expr {[row_start $plates $row_y] + 0.8}] \
+            [expr {$plates eq $c3 ? $foot_x1 : $bx1 - 0.8}] [wide_strap $plates]
+    }
+}
+set spine_x [lindex [lsort -real -index 0 [dict get $c4 centres]] end 0]
+set spine_y0 [expr {[lindex [plate_rows $c3] 0] - [wide_strap $c3] / 2.0}]
+set spine_y1 [expr {[lindex [plate_rows $c0] end] + [wide_strap $c0] / 2.0}]
+foreach plates [list $c3 $c4 $c0] {
+    spine_plates $plates [expr {$spine_x - $feed_w / 2.0}] [expr {$spine_x + $feed_w / 2.0}] \
+        $spine_y0 $spine_y1
 }
 
-set riser_x1  [expr {$strap_l - 1.2}]
-set riser_x0  [expr {$riser_x1 - $spine_w}]
-set riser_y0  [expr {[lindex [plate_rows $c3] 0] - 2.5}]
-set riser_y1  [expr {[lindex [plate_rows $c4] end] + 2.5}]
-paint_box m6 $riser_x0 $rfin_y0 $rows_x0 $rfin_y1
-stack $riser_x0 $riser_y0 $riser_x1 $riser_y1 6 7
-paint_box m7 $riser_x0 $riser_y1 $riser_x1 [expr {[lindex [plate_rows $c0] 0] + 2.5}]
-foreach plates [list $c3 $c4] {
+# ----------------------------------------------------------------------
+# CS gates
+# ----------------------------------------------------------------------
+
+# The g3 and g4 tracks end in the lane on a Metal5 tab of their
+# capacitor's bottom plate, with Via4 clear of the plate's MIM (MIM.i).
+foreach {plates net upper side} [list $c3 g3 0 -1 $c4 g4 1 1] {
+    lassign [span $net $side $upper] a0 a1
     lassign [dict get $plates box] bx0 by0 bx1 by1
-    foreach row_y [plate_rows $plates] {
-        strap_plates $plates $row_y [expr {$bx0 + 0.8}] $riser_x1
-    }
+    paint_box m5 [expr {$bx1 - 0.5}] $a0 [expr {$bx1 + $tab_len}] $a1
+    stack [expr {$bx1 + 0.3}] $a0 [expr {$bx1 + $tab_len}] $a1 4 5
 }
 
 # ----------------------------------------------------------------------
 # Bridges to C0 and the decap
 # ----------------------------------------------------------------------
 
-# s2 rises on Metal5 from its bus to C0's bottom plates over the left
-# half of the PMOS row, vdd from its bus to the decap over the right half.
-# Each bridge stays under 30 um wide, beyond which Metal5 needs slits.
+# s2 rises on a narrow Metal5 bridge from its bus to C0's bottom plates,
+# vdd on a wide one from its rail to the decap over the right half.
+set s2_bridge_x1 [expr {-$rfin_gap / 2.0 - 2.0}]
+set s2_bridge_x0 [expr {$s2_bridge_x1 - 3.0}]
 lassign [span s2 1 1] s2_y0 s2_y1
 lassign [span vdd 1 1] vdd_y0 vdd_y1
-paint_box m5 [dict get $prow x0] $s2_y1 [expr {-$bridge_x}] $top_y
+stack $s2_bridge_x0 $s2_y0 $s2_bridge_x1 $s2_y1 4 5
+paint_box m5 $s2_bridge_x0 $s2_y1 $s2_bridge_x1 [expr {$c0_y0 + 1.0}]
 paint_box m5 $bridge_x $vdd_y0 [dict get $prow x1] $top_y
 stack [expr {$bridge_x + 10.0}] $vdd_y0 [dict get $prow x1] $vdd_y1 3 5
 
 # ----------------------------------------------------------------------
-# Gate plates
+# Gate plates of the CG devices
 # ----------------------------------------------------------------------
 
-# Metal5 from each gate plate block across its lane onto the strap
-foreach {plates net x upper} [list $c4 g4 $strap_l 1 $c3 g3 $strap_l 0 \
-                                   $cg2 vg2 $strap_r 1 $cg1 vg1 $strap_r 0] {
-    set side [expr {$upper ? 1 : -1}]
+# Metal5 from each block across the lane onto the strap, wider than the
+# track, at its track's height
+foreach {plates net upper side} [list $cg2 vg2 1 -1 $cg1 vg1 0 1] {
     lassign [span $net $side $upper] a0 a1
-    lassign [span $net [expr {-$side}] $upper] b0 b1
-    set y0 [expr {min($a1, $b1) + 0.2}]
-    set y1 [expr {max($a0, $b0) - 0.2}]
     lassign [dict get $plates box] bx0 by0 bx1 by1
-    if {$x < 0} {set from $bx1} else {set from $bx0}
-    paint_box m5 $from $y0 [expr {$x + ($x < 0 ? 0.6 : -0.6)}] $y1
-    stack [expr {$x - 0.6}] $y0 [expr {$x + 0.6}] $y1 4 5
+    set mid [expr {($a0 + $a1) / 2.0}]
+    if {$mid - $arm_h / 2.0 < $by0 || $mid + $arm_h / 2.0 > $by1} {
+        error "$net track is not level with its plates"
+    }
+    paint_box m5 [expr {$strap_r + 0.6 - $strap_len}] [expr {$mid - $arm_h / 2.0}] $bx0 \
+        [expr {$mid + $arm_h / 2.0}]
 }
 
 # ----------------------------------------------------------------------
 # vss and vdd
 # ----------------------------------------------------------------------
 
-# TopMetal2 trunk in the right lane from CG1 to the decap, which take vss
-# on their top plates.  CG2's top plates reach the decap's bottom plate,
-# which is vdd, through a stack in the gap between them.
+# TopMetal2 trunk in the right lane from the vss rail to the decap; CG1,
+# CG2 and the decap take vss on their top plates.
 set trunk_x0  [expr {$strap_r + 1.2}]
 set trunk_x1  [expr {$trunk_x0 + $spine_w}]
 lassign [span vss -1 0] vss_y0 vss_y1
@@ -759,32 +932,33 @@ set trunk_y0  [expr {$bend_y + $feed_w / 2.0 + 2.5}]
 paint_box m3 $trunk_x0 [expr {$vss_y0 - 1.8}] [expr {$lane_x1 - 1.0}] $vss_y1
 stack $trunk_x0 [expr {$vss_y0 - 1.8}] $trunk_x1 $vss_y1 3 7
 paint_box m7 $trunk_x0 $trunk_y0 $trunk_x1 [expr {$dc_y1 - 0.8}]
-foreach row_y [plate_rows $cg1] {
-    strap_plates $cg1 $row_y $trunk_x0 [expr {$cg1_x1 - 0.8}]
+foreach plates [list $cg1 $cg2] {
+    lassign [dict get $plates box] - - bx1 -
+    foreach row_y [plate_rows $plates] {
+        strap_plates $plates $row_y $trunk_x0 [expr {$bx1 - 0.8}] $strap_h
+    }
 }
 foreach row_y [plate_rows $decap] {
-    strap_plates $decap $row_y [expr {$dc_x0 + 0.8}] [expr {$dc_x1 - 0.8}]
+    strap_plates $decap $row_y [expr {$dc_x0 + 0.8}] [expr {$dc_x1 - 0.8}] $strap_h
 }
 foreach centre [dict get $decap centres] {
     lassign $centre cx cy
     if {$cx > $trunk_x0 - $decap_plate / 2.0 && $cx < $trunk_x1 + $decap_plate / 2.0} {
-        paint_box via6 $trunk_x0 [expr {$cy - $decap_plate / 2.0 + 0.3}] $trunk_x1 \
+        paint_box via6 [expr {max($trunk_x0, $cx - $decap_plate / 2.0 + 0.3)}] \
+            [expr {$cy - $decap_plate / 2.0 + 0.3}] \
+            [expr {min($trunk_x1, $cx + $decap_plate / 2.0 - 0.3)}] \
             [expr {$cy + $decap_plate / 2.0 - 0.3}]
     }
 }
-foreach row_y [plate_rows $cg2] {
-    strap_plates $cg2 $row_y [expr {$cg2_x0 + 0.8}] [expr {$cg2_x1 - 0.8}]
-}
-# TopVia2 and TopVia1 sit side by side on the TopMetal1 pad, which has
-# only 2.3 um between the plates' TopMetal1.
-set tap_x  [expr {($cg2_x0 + $cg2_x1) / 2.0}]
-set tap_y0 [expr {$cg2_y1 + 0.85}]
-set tap_y1 [expr {$dc_y0 - 0.85}]
-paint_box m6 [expr {$tap_x - 5.0}] $tap_y0 [expr {$tap_x + 5.0}] $tap_y1
-paint_box m7 [expr {$tap_x - 5.0}] [lindex [plate_rows $cg2] 0] [expr {$tap_x - 2.5}] $tap_y1
-paint_box via6 [expr {$tap_x - 5.0}] $tap_y0 [expr {$tap_x - 2.5}] $tap_y1
-paint_box m5 $tap_x [expr {$cg2_y1 + 0.3}] [expr {$tap_x + 5.0}] $dc_y0
-paint_box via5 [expr {$tap_x + 0.32}] [expr {$tap_y0 + 0.32}] [expr {$tap_x + 4.68}] [expr {$tap_y1 - 0.32}]
+
+# Csh: the csd feeder passes over its top plate with TopVia2, and a
+# Metal5 tab takes its bottom plate up to the vss rail
+lassign [dict get $csh box] sh_x0 sh_y0 sh_x1 sh_y1
+spine_plates $csh [expr {$inner_off - $feed_w / 2.0}] [expr {$inner_off + $feed_w / 2.0}] \
+    [expr {$sh_y0 + 0.8}] [expr {$sh_y1 - 0.8}]
+set tab_x [expr {$sh_x1 - 3.5}]
+paint_box m5 [expr {$tab_x - 1.5}] [expr {$sh_y1 - 0.5}] [expr {$tab_x + 1.5}] $vss_y1
+stack [expr {$tab_x - 1.5}] $vss_y0 [expr {$tab_x + 1.5}] $vss_y1 3 5
 
 # ----------------------------------------------------------------------
 # Resistor ends
@@ -807,16 +981,17 @@ foreach pad [list $rs2_a $rt2_a] {
     paint_box m4 [expr {$x - 0.4}] [expr {$s2_y1 - 0.6}] [expr {$x + 0.4}] $y
 }
 
-# R4 reaches the g4 strap on Metal3 above the PMOS row
+# R4 reaches the g4 track on Metal2, under the vdd rail and the s2 bus
 lassign $r4_a x y
-pad_up $r4_a
-paint_box m3 [expr {$strap_l - 0.6}] [expr {$y - 0.3}] $x [expr {$y + 0.3}]
-stack [expr {$strap_l - 0.6}] [lindex [span g4 1 1] 0] [expr {$strap_l + 0.6}] [expr {$y + 0.3}] 3 4
+lassign [span g4 1 1] g4_y0 g4_y1
+paint_box m2 [expr {$x - 0.2}] $g4_y0 [expr {$x + 0.2}] $y
+paint_box via2 [expr {$x - 0.1}] [expr {$g4_y0 + 0.05}] [expr {$x + 0.1}] [expr {$g4_y1 - 0.05}]
 
-# RS1 and RT1 reach the rfin bus on Metal2, under the vss bus
-foreach pad [list $rs1_b $rt1_b] {
+# RS1 reaches the rfin bus on Metal2 under the vss rail, RT1 from its
+# bottom pad in the bus
+foreach pad [list $rs1_b $rt1_a] {
     lassign $pad x y
-    paint_box m2 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $rfin_y1
+    paint_box m2 [expr {$x - 0.2}] [expr {min($y, $rfin_y0)}] [expr {$x + 0.2}] $rfin_y1
     paint_box via2 [expr {$x - 0.1}] [expr {$rfin_y0 + 0.05}] [expr {$x + 0.1}] [expr {$rfin_y1 - 0.05}]
 }
 
@@ -850,26 +1025,25 @@ set vdd_pin [list [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$
 # ======================================================================
 
 # pad end labels for the bias and replica ports
-foreach pad [list $r3_a $r4_b $rt1_a] {pad_up $pad}
+foreach pad [list $r3_a $r4_b $rt1_b] {pad_up $pad}
 lassign $rt2_b x y
 stack [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}] 2 4
 
-lassign [dict get $outn box] on_x0 on_y0 on_x1 on_y1
-set out_mid [expr {($on_x0 + $on_x1) / 2.0}]
-lassign [span vg1 -1 0] - vg1_y
-lassign [span vg2 1 1] vg2_y -
+lassign [span vg1 1 0] vg1_y0 vg1_y1
+lassign [span vg2 -1 1] vg2_y0 vg2_y1
 lassign $r3_a vb3_x vb3_y
 lassign $r4_b vb4_x vb4_y
-lassign $rt1_a s1r_x s1r_y
+lassign $rt1_b s1r_x s1r_y
 lassign $rt2_b s2r_x s2r_y
+set out_y [expr {$out_spine_y0 + 0.5}]
 
 set index 0
 foreach {name layer x0 y0 x1 y1} [list \
-        rfin m6  $rise_x0 $rfin_y0 $rise_x1 $rfin_y1 \
-        outp m5  [expr {-$out_mid - 1.0}] $op_y0 [expr {-$out_mid + 1.0}] [expr {$op_y0 + 0.5}] \
-        outn m5  [expr {$out_mid - 1.0}] $on_y0 [expr {$out_mid + 1.0}] [expr {$on_y0 + 0.5}] \
-        vg1  m5  [expr {$strap_r + 0.6}] [expr {$vg1_y + 0.2}] $cg1_x0 [expr {$vg1_y + 1.2}] \
-        vg2  m5  [expr {$strap_r + 0.6}] [expr {$vg2_y - 1.2}] $cg2_x0 [expr {$vg2_y - 0.2}] \
+        rfin m6  $foot_x0 $rfin_y0 $foot_x1 $rfin_y1 \
+        outp m7  [expr {-$out_spine_x - 1.0}] $out_spine_y0 [expr {-$out_spine_x + 1.0}] $out_y \
+        outn m7  [expr {$out_spine_x - 1.0}] $out_spine_y0 [expr {$out_spine_x + 1.0}] $out_y \
+        vg1  m5  [expr {$strap_r + 0.6}] $vg1_y0 [expr {$strap_r + 2.0}] $vg1_y1 \
+        vg2  m5  [expr {$strap_r + 0.6}] $vg2_y0 [expr {$strap_r + 2.0}] $vg2_y1 \
         vb3  m3  [expr {$vb3_x - 0.2}] [expr {$vb3_y - 0.185}] [expr {$vb3_x + 0.2}] [expr {$vb3_y + 0.185}] \
         vb4  m3  [expr {$vb4_x - 0.2}] [expr {$vb4_y - 0.185}] [expr {$vb4_x + 0.2}] [expr {$vb4_y + 0.185}] \
         csd  m7  [expr {$bend_off - 1.5}] [expr {$bend_y - 1.5}] [expr {$bend_off + 1.5}] [expr {$bend_y + 1.5}] \

@@ -16,32 +16,32 @@ lna_core.sch  Inductorless balun-LNA core, CG pair and CS stage
 ------------------------------------------------------------------------} -560 -760 0 0 0.4 0.4 {}
 T {Pins} -560 -534 0 0 0.3 0.3 {}
 T {CG N} 0 -534 0 0 0.3 0.3 {}
-T {gain and NF
-headroom at 1.14 V, -40 C} 220 -370 0 0 0.2 0.2 {}
+T {20 % less drain drop for CG drain
+headroom under the blocker} 220 -370 0 0 0.2 0.2 {}
 T {0.46 mA, short L for low rfin cap
 gm + gmb with RS1 || RS2
 sets the 50 ohm match} 220 -265 0 0 0.2 0.2 {}
 T {0.4 V drop, large RS for NF
 headroom caps it} 220 -150 0 0 0.2 0.2 {}
-T {4 pF in four 26 um plates
-0.4 GHz band edge into 25 ohm} 620 -380 0 0 0.2 0.2 {}
+T {8 pF in eight 26 um plates, top plate on outp
+less CG current lost in the coupling reactance, lower NF} 620 -380 0 0 0.2 0.2 {}
 T {CG P} 1000 -534 0 0 0.3 0.3 {}
 T {0.4 V drop, large RS for NF
 headroom caps it} 1220 -370 0 0 0.2 0.2 {}
 T {0.44 mA, short L for low rfin cap
 gm + gmb with RS1 || RS2
 sets the 50 ohm match} 1220 -265 0 0 0.2 0.2 {}
-T {gain and NF
-headroom at 1.14 V, -40 C} 1220 -150 0 0 0.2 0.2 {}
-T {4 pF in four 26 um plates
-0.4 GHz band edge into 25 ohm} 1620 -380 0 0 0.2 0.2 {}
+T {20 % less drain drop for CG drain
+headroom under the blocker} 1220 -150 0 0 0.2 0.2 {}
+T {8 pF in eight 26 um plates, top plate on outp
+less CG current lost in the coupling reactance, lower NF} 1620 -380 0 0 0.2 0.2 {}
 T {16 pF, bottom plate on s2, M2 branch loss < 0.5 dB at 0.4 GHz
-sixteen 26 um plates, the generator stops at 30 um} 1620 -210 0 0 0.2 0.2 {}
+twelve 30 um plates, the generator stops at 30 um} 1620 -210 0 0 0.2 0.2 {}
 T {CS} 0 -34 0 0 0.3 0.3 {}
 T {4 pF, > 30x CS gate cap
-four 26 um plates} 120 80 0 0 0.2 0.2 {}
+three 30 um plates} 120 80 0 0 0.2 0.2 {}
 T {2 pF, > 30x CS gate cap
-four 18.5 um plates} 120 280 0 0 0.2 0.2 {}
+two 26 um plates} 120 280 0 0 0.2 0.2 {}
 T {servo dominant pole with C4
 four 25 um segments in series} 560 140 0 0 0.2 0.2 {}
 T {gate bias feed
@@ -50,18 +50,21 @@ T {1.16 mA, W ratio to M3 sets
 the lowest f1 + f2 product} 1060 150 0 0 0.2 0.2 {}
 T {1.16 mA, gm3 + gm4
 balances CG output} 1060 320 0 0 0.2 0.2 {}
-T {8 pF in eight 26 um plates, outn carries
-the bottom-plate area of C1 + C2 on outp} 1260 190 0 0 0.2 0.2 {}
+T {4 pF in four 26 um plates, top plate on outn
+with Csh a divider on the CS output} 1260 190 0 0 0.2 0.2 {}
+T {0.6 pF, one 20 um plate, top plate on csd
+the divider lets the CS current rise, which
+lowers its noise referred to the input} 1260 390 0 0 0.2 0.2 {}
 T {Gate decoupling} 1600 -34 0 0 0.3 0.3 {}
 T {5 pF, AC ground on M1 gate, four 29 um
 plates, vg1 on the bottom plate by the gate strap} 1720 120 0 0 0.2 0.2 {}
-T {5 pF, AC ground on M2 gate
-four 29 um plates} 1720 320 0 0 0.2 0.2 {}
+T {5 pF, vg2 to vss, four 29 um plates
+M2 gate holds still against supply ripple} 1720 320 0 0 0.2 0.2 {}
 T {Source tracking} 2100 -34 0 0 0.3 0.3 {}
-T {replica source follows rfin by 0.8
-VGS1 holds under a blocker} 2300 150 0 0 0.2 0.2 {}
-T {replica source follows s2 by 0.8
-VSG2 holds under a blocker} 2300 350 0 0 0.2 0.2 {}
+T {1/60 replica, twice the source resistor
+tracks rfin by 0.8 with half the tap noise} 2300 150 0 0 0.2 0.2 {}
+T {1/60 replica, twice the source resistor
+tracks s2 by 0.8 with half the tap noise} 2300 350 0 0 0.2 0.2 {}
 T {Supply decoupling} 0 526 0 0 0.3 0.3 {}
 T {16 pF beside M4, RS2 and RD1
 sixteen 26 um plates, vdd on the bottom plate} 120 640 0 0 0.2 0.2 {}
@@ -100,7 +103,9 @@ N 420 390 420 410 {}
 N 920 210 920 250 {}
 N 920 250 920 290 {}
 N 920 250 1060 250 {}
-N 1060 250 1200 250 {}
+N 1200 230 1200 250 {}
+N 1400 230 1400 250 {}
+N 1400 310 1400 330 {}
 N 920 130 920 150 {}
 N 920 350 920 370 {}
 N 840 180 880 180 {}
@@ -148,15 +153,15 @@ value=900
 }
 C {sg13g2_pr/rppd.sym} 80 -350 0 0 {name=RD1
 w=1u
-l=3.21u
+l=2.568u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=900
+value=730
 }
-C {sg13g2_pr/cap_cmim.sym} 560 -300 0 1 {name=C1[3:0]
+C {sg13g2_pr/cap_cmim.sym} 560 -300 0 1 {name=C1[7:0]
 model=cap_cmim
 w=26u
 l=26u
@@ -183,32 +188,32 @@ value=900
 }
 C {sg13g2_pr/rppd.sym} 1080 -130 0 0 {name=RD2
 w=1u
-l=3.21u
+l=2.568u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=900
+value=730
 }
-C {sg13g2_pr/cap_cmim.sym} 1560 -300 0 1 {name=C2[3:0]
+C {sg13g2_pr/cap_cmim.sym} 1560 -300 0 1 {name=C2[7:0]
 model=cap_cmim
 w=26u
 l=26u
 m=1
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 1560 -130 0 1 {name=C0[15:0]
+C {sg13g2_pr/cap_cmim.sym} 1560 -130 0 1 {name=C0[11:0]
 model=cap_cmim
-w=26u
-l=26u
+w=30u
+l=30u
 m=1
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 60 360 0 1 {name=C3[3:0]
+C {sg13g2_pr/cap_cmim.sym} 60 360 0 1 {name=C3[1:0]
 model=cap_cmim
-w=18.5u
-l=18.5u
+w=26u
+l=26u
 m=1
 spiceprefix=X
 }
@@ -230,10 +235,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 60 160 0 1 {name=C4[3:0]
+C {sg13g2_pr/cap_cmim.sym} 60 160 0 1 {name=C4[2:0]
 model=cap_cmim
-w=26u
-l=26u
+w=30u
+l=30u
 m=1
 spiceprefix=X
 }
@@ -255,7 +260,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 1200 280 0 1 {name=C5[7:0]
+C {sg13g2_pr/cap_cmim.sym} 1200 280 0 1 {name=C5[3:0]
 model=cap_cmim
 w=26u
 l=26u
@@ -278,23 +283,23 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 2160 200 0 0 {name=RT1
 w=1u
-l=26u
+l=52u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=6.79k
+value=13.6k
 }
 C {sg13g2_pr/rppd.sym} 2160 400 0 0 {name=RT2
 w=1u
-l=26u
+l=52u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=6.79k
+value=13.6k
 }
 C {lab_pin.sym} 80 -295 0 0 {name=l1 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 80 -185 0 0 {name=l2 sig_type=std_logic lab=rfin}
@@ -302,16 +307,16 @@ C {lab_pin.sym} 80 -400 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 -80 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 -240 0 0 {name=l5 sig_type=std_logic lab=vg1}
 C {lab_pin.sym} 160 -240 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 560 -350 0 1 {name=l7 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 560 -250 0 1 {name=l8 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 560 -350 0 1 {name=l7 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 560 -250 0 1 {name=l8 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1080 -295 0 0 {name=l9 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1080 -185 0 0 {name=l10 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1080 -400 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1080 -80 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 -240 0 0 {name=l13 sig_type=std_logic lab=vg2}
 C {lab_pin.sym} 1160 -240 0 1 {name=l14 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1560 -350 0 1 {name=l15 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 1560 -250 0 1 {name=l16 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1560 -350 0 1 {name=l15 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1560 -250 0 1 {name=l16 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1560 -180 0 1 {name=l17 sig_type=std_logic lab=rfin}
 C {lab_pin.sym} 1560 -80 0 1 {name=l18 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 60 110 0 1 {name=l25 sig_type=std_logic lab=rfin}
@@ -329,10 +334,20 @@ C {lab_pin.sym} 840 180 0 0 {name=l36 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 840 320 0 0 {name=l37 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 1000 180 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1000 320 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1200 330 0 1 {name=l40 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1200 330 0 1 {name=l40 sig_type=std_logic lab=csd}
+C {lab_pin.sym} 1200 230 0 1 {name=l51 sig_type=std_logic lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 1400 280 0 1 {name=Csh
+model=cap_cmim
+w=20u
+l=20u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 230 0 1 {name=l52 sig_type=std_logic lab=csd}
+C {lab_pin.sym} 1400 330 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 150 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 250 0 1 {name=l42 sig_type=std_logic lab=vg1}
-C {lab_pin.sym} 1660 350 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1660 350 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1660 450 0 1 {name=l44 sig_type=std_logic lab=vg2}
 C {lab_pin.sym} 2160 150 0 1 {name=l45 sig_type=std_logic lab=rfin}
 C {lab_pin.sym} 2160 250 0 1 {name=l46 sig_type=std_logic lab=s1r}
