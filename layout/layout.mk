@@ -7,6 +7,7 @@ PYTHON_EXE   ?= python3
 MAGIC_RC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_DIR   := build/layout
 LAYOUT_GDS   := $(LAYOUT_DIR)/lna_core.gds
+LAYOUT_GATES := $(LAYOUT_DIR)/lna_core_gates.csv
 LAYOUT_PNG   := doc/lna_core_layout.png
 
 .PHONY: layout layout-png
@@ -14,7 +15,8 @@ LAYOUT_PNG   := doc/lna_core_layout.png
 layout: $(LAYOUT_GDS)
 
 # Magic returns 0 even when the script stops on an error, so success is
-# the script's last line in the log.
+# the script's last line in the log, with the gate geometry file beside
+# the GDS.
 $(LAYOUT_DIR)/lna_core_magic.gds: layout/lna_core.tcl layout/layout.mk
 	@mkdir -p $(@D)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGIC_RC) layout/lna_core.tcl \
@@ -24,6 +26,8 @@ $(LAYOUT_DIR)/lna_core_magic.gds: layout/lna_core.tcl layout/layout.mk
 	         echo "layout: Magic did not finish lna_core cleanly, see build/layout.log"; \
 	         rm -f $@; exit 1; }
 	@grep '^lna_core:' build/layout.log
+	@test -s $(LAYOUT_GATES) \
+	    || { echo "layout: Magic wrote no $(LAYOUT_GATES)"; rm -f $@; exit 1; }
 
 $(LAYOUT_GDS): $(LAYOUT_DIR)/lna_core_magic.gds layout/fix_gds.py
 	$(PYTHON_EXE) layout/fix_gds.py $< $@

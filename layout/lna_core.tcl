@@ -4,8 +4,9 @@
 
 # layout/layout.mk runs this from the project's root with
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-# and it writes build/layout/lna_core.mag, its generator cells and
-# lna_core_magic.gds, which layout/fix_gds.py completes for LVS.
+# and it writes build/layout/lna_core.mag, its generator cells,
+# lna_core_magic.gds, which layout/fix_gds.py completes for LVS, and
+# lna_core_gates.csv with the gate geometry of M1 to M4.
 #
 # Every finger is 3 um wide and 0.13 um long, and its poly is contacted
 # at both ends by one contact, which a 0.16 um Metal1 bar joins along
@@ -17,6 +18,21 @@
 # Metal2 and Via2 into a Metal3 and Metal4 gate track, at every other
 # strip and at every link.  The track meets its capacitor's Metal5
 # (CG1, CG2, C3, C4) through Via4 at one end.
+#
+# The figures of lna_core_gates.csv are computed here from the drawn
+# geometry:
+#   r_finger_ohm  GatPoly sheet of 7 ohm/sq over W/L/12 squares (a line
+#                 fed at both ends), plus the 15 ohm contacts of the two
+#                 ends in parallel
+#   r_feed_ohm    resistance from the capacitor's Metal5 to one unit's
+#                 bars, with the sheet and cut resistances of Magic's
+#                 extraction tech: the Metal5 arm and via stack, the track,
+#                 then the unit's stubs and link feeds in parallel and its
+#                 far bar through the links.  Every part is counted by the
+#                 power it dissipates when each unit draws the same gate
+#                 current, and the shared parts are spread over the units,
+#                 so that r_feed on every unit in parallel dissipates what
+#                 the drawn network does.
 
 
 # ======================================================================
@@ -421,7 +437,7 @@ proc draw_tracks {row cy side tracks} {
 # a stale lna_core.mag would be loaded and drawn over
 file mkdir build/layout
 cd build/layout
-file delete -force {*}[glob -nocomplain *.mag *.gds]
+file delete -force {*}[glob -nocomplain *.mag *.gds *.csv]
 load lna_core -silent
 box values 0 0 0 0
 
@@ -1053,6 +1069,91 @@ foreach {name layer x0 y0 x1 y1} [list \
         vss  m7  {*}$vss_pin] {
     port_label $name $layer $x0 $y0 $x1 $y1 [incr index]
 }
+
+# ======================================================================
+# Gate geometry
+# ======================================================================
+
+set poly_sheet      7.0
+set poly_contact    15.0
+set sheet           {m1 0.110 m2 0.088 m3 0.088 m4 0.088 m5 0.088}
+set cut             {via1 9.0 via2 9.0 via3 9.0 via4 9.0}
+
+# Via1 to Via4 cuts along a drawn via box of side length, as Magic cuts
+# them into GDS
+proc cuts {length} {
+    return [expr {max(1, int(floor(($length - 0.01 + 0.22) / 0.41 + 1e-6)))}]
+}
+
+# resistance of one finger, poly contacted once at each end
+set squares  [expr {$finger_w / $gate_l}]
+set r_finger [expr {$poly_sheet * $squares / 12.0 + $poly_contact / 2.0}]
+
+# Via4 of a stack box, which the stack proc insets by 0.1 um
+proc via4 {length height} {
+    global cut
+    return [expr {[dict get $cut via4] / ([cuts [expr {$length - 0.2}]] * [cuts [expr {$height - 0.2}]])}]
+}
+
+# Per unit: the stubs and link feeds in parallel, then the far bar
+# through its two links and along itself, which carries half the unit's
+# gate current.  Per track: the power of equal unit currents tapped at
+# the unit centres, fed at track_x, plus r_entry, which carries them all.
+proc feed {row slot track_h track_x fingers r_entry} {
+    global sheet cut pitch track_in pad_in bar_out
+    set r_track [expr {[dict get $sheet m3] / 2.0 / $track_h}]
+    set stub_l  [expr {$track_in - $pad_in}]
+    set r_stub  [expr {[dict get $cut via1] + [dict get $sheet m2] * $stub_l / 0.2 \
+                           + [dict get $cut via2] / [cuts [expr {$track_h - 0.1}]]}]
+    set link_w  0.16
+    set links   0
+    foreach link [dict get $row links] {
+        if {[lindex $link 0] eq $slot} {set link_w [lindex $link 1]; incr links}
+    }
+    set r_link  [expr {[dict get $sheet m1] * 2.0 * $bar_out / $link_w}]
+    set r_bar   [expr {[dict get $sheet m1] * $fingers * $pitch / 0.16}]
+
+    set taps {}
+    foreach unit [dict get $row units] {
+        lassign $unit name x0 x1
+        if {$name eq $slot} {lappend taps [expr {abs(($x0 + $x1) / 2.0 - $track_x)}]}
+    }
+    set taps [lsort -real $taps]
+    set count [llength $taps]
+    set stubs [expr {$fingers / 2 + double($links) / $count}]
+    set r_unit [expr {$r_stub / $stubs + ($r_link / 2.0 + $r_bar / 12.0) / 4.0}]
+    set power $r_entry
+    set from 0.0
+    for {set k 0} {$k < $count} {incr k} {
+        set to [lindex $taps $k]
+        set power [expr {$power + $r_track * ($to - $from) * pow(double($count - $k) / $count, 2)}]
+        set from $to
+    }
+    return [list $count [expr {$count * $power + $r_unit}]]
+}
+
+# entries: the CG arm from its block to the strap, and the CS tab
+set arm_l [expr {[lindex [dict get $cg1 box] 0] - ($strap_r + 0.6 - $strap_len)}]
+set r_arm [expr {[dict get $sheet m5] * $arm_l / $arm_h + [via4 $strap_len $gate_track_h]}]
+set r_tab [expr {[dict get $sheet m5] * 0.8 / $cs_track_h + [via4 [expr {$tab_len - 0.3}] $cs_track_h]}]
+set strap_mid [expr {$strap_r + 0.6 - $strap_len / 2.0}]
+set tab_mid [expr {$lane_x0 + ($tab_len + 0.3) / 2.0}]
+
+set rows [list \
+    M1 $nrow A $gate_track_h $strap_mid $r_arm \
+    M2 $prow A $gate_track_h $strap_mid $r_arm \
+    M3 $nrow B $cs_track_h $tab_mid $r_tab \
+    M4 $prow B $cs_track_h $tab_mid $r_tab]
+set csv [open lna_core_gates.csv w]
+puts $csv "device,fingers,units,fingers_per_unit,finger_w_um,gate_l_um,r_finger_ohm,r_feed_ohm"
+foreach {device row slot track_h track_x r_entry} $rows {
+    set units [expr {$device in {M1 M3} ? $nrow_units : $prow_units}]
+    set per_unit [dict get $units $slot]
+    lassign [feed $row $slot $track_h $track_x $per_unit $r_entry] count r_feed
+    puts $csv [format "%s,%d,%d,%d,%.2f,%.2f,%.2f,%.2f" $device [expr {$count * $per_unit}] \
+                   $count $per_unit $finger_w $gate_l $r_finger $r_feed]
+}
+close $csv
 
 # ======================================================================
 # Checks and output
