@@ -29,6 +29,13 @@ let imbalance_1g_db = abs(unbal_1g)
 print imbalance_1g_db
 let unbalabs = abs(unbal)
 meas ac imbalance_band_db max unbalabs from=0.4e9 to=2.5e9
+meas ac imbalance_0g4_db  find unbalabs at=0.4e9
+meas ac imbalance_2g5_db  find unbalabs at=2.5e9
+
+* phase error of outn against the antiphase of outp
+let phase_err = abs(180 / pi * ph(-ip / in))
+meas ac phase_err_1g_deg   find phase_err at=1e9
+meas ac phase_err_band_deg max phase_err from=0.4e9 to=2.5e9
 
 * input match at the board side of the DC block
 let zin    = v(srcb) / (-i(vsrc))
