@@ -68,7 +68,6 @@ set c4_plate        30.0  ;  set c4_plates      3
 set out_plate       26.0  ;  set c1_plates      8  ;  set c2_plates  8  ;  set c5_plates  4
 set csh_plate       20.0
 set cg_plate        29.0  ;  set cg_plates      4
-set decap_plate     26.0  ;  set decap_plates   16
 set plate_gap       0.1
 set island_gap      2.0
 
@@ -100,7 +99,7 @@ set strap_len       3.6
 set tab_len         3.0
 set arm_h           4.5
 set block_gap       4.0
-set rfin_gap        8.0   ;# C0 to the decap
+set rfin_gap        8.0   ;# C0 to the vdd bridge
 
 # outn carries TopMetal2 dummy straps of this length below its plates,
 # against the twelve more plate tops on outp (sized on the extracted
@@ -642,10 +641,10 @@ proc plate_rows {plates} {
 # C4 and C3, whose bottom plates are the CS gates, stand left of the
 # left lane at the heights of their gate tracks, with C0 right above C4
 # so that one TopMetal2 spine joins all the rfin plates.  CG2 and CG1
-# stand right of the right lane, and the decap above them.  C0 and the
-# decap are joined to their buses on top of the PMOS row by Metal5
-# bridges.  Csh hangs on the csd feeder just under the NMOS row.  The
-# output plates lie below, outp left and outn mirrored right of x = 0.
+# stand right of the right lane.  C0 is joined to the s2 bus on top of
+# the PMOS row by a Metal5 bridge.  Csh hangs on the csd feeder just
+# under the NMOS row.  The output plates lie below, outp left and outn
+# mirrored right of x = 0.
 
 if {$c1_plates != 8 || $c2_plates != 8 || $c5_plates != 4} {
     error "the output blocks are drawn for eight plates in C1 and C2 and four in C5"
@@ -671,11 +670,8 @@ set csh [draw_plates XCSH $csh_plate {{0 0}} [expr {$inner_off - $csh_w / 2.0}] 
              [expr {$vss_far - $block_gap - $csh_h}]]
 
 lassign [block_size $c0_plate 4 3] c0_w c0_h
-lassign [block_size $decap_plate 4 4] decap_w decap_h
-set top_y [expr {[lindex [dict get $cg2 box] 3] + $block_gap}]
 set c0_y  [expr {max([lindex [dict get $c4 box] 3], $vdd_far) + $block_gap}]
 set c0 [draw_plates XC0 $c0_plate [grid_cells $c0_plates 4] [expr {-$rfin_gap / 2.0 - $c0_w}] $c0_y]
-set decap [draw_plates XCD $decap_plate [grid_cells $decap_plates 4] [expr {$rfin_gap / 2.0}] $top_y]
 
 # ======================================================================
 # Resistors
@@ -727,7 +723,7 @@ lassign [draw_resistor XRD2 rppd $rd_w $rd_l $rd_segments [expr {$res_r + 2.5}] 
 lassign [draw_resistor XRD1 rppd $rd_w $rd_l $rd_segments [expr {$res_r - 1.3}] \
              [expr {($d1_y0 + $d1_y1) / 2.0 - 1.21}]] rd1_a rd1_b
 
-# RS2, RT2 and R4 above the PMOS row under the vdd bridge
+# RS2, RT2 and R4 above the PMOS row
 lassign [draw_resistor XR4 rhigh $r4_w $r4_l $r4_segments $r4_x $res_y_top] r4_a r4_b
 lassign [draw_resistor XRS2 rppd $rs_w $rs_l $rs_segments [expr {$bridge_x + 1.0}] $res_y_top] rs2_a rs2_b
 lassign [draw_resistor XRT2 rppd $rt_w $rt_l $rt_segments [expr {$bridge_x + 5.0}] $res_y_top] rt2_a rt2_b
@@ -901,18 +897,19 @@ foreach {plates net upper side} [list $c3 g3 0 -1 $c4 g4 1 1] {
 }
 
 # ----------------------------------------------------------------------
-# Bridges to C0 and the decap
+# Bridges to C0 and the vdd pin
 # ----------------------------------------------------------------------
 
 # s2 rises on a narrow Metal5 bridge from its bus to C0's bottom plates,
-# vdd on a wide one from its rail to the decap over the right half.
+# vdd on a wide one from its rail over RS2 to the pin at RS2's top end.
 set s2_bridge_x1 [expr {-$rfin_gap / 2.0 - 2.0}]
 set s2_bridge_x0 [expr {$s2_bridge_x1 - 3.0}]
 lassign [span s2 1 1] s2_y0 s2_y1
 lassign [span vdd 1 1] vdd_y0 vdd_y1
 stack $s2_bridge_x0 $s2_y0 $s2_bridge_x1 $s2_y1 4 5
 paint_box m5 $s2_bridge_x0 $s2_y1 $s2_bridge_x1 [expr {$c0_y0 + 1.0}]
-paint_box m5 $bridge_x $vdd_y0 [dict get $prow x1] $top_y
+lassign $rs2_b - rs2_top
+paint_box m5 $bridge_x $vdd_y0 [dict get $prow x1] [expr {$rs2_top + 0.6}]
 stack [expr {$bridge_x + 10.0}] $vdd_y0 [dict get $prow x1] $vdd_y1 3 5
 
 # ----------------------------------------------------------------------
@@ -936,34 +933,20 @@ foreach {plates net upper side} [list $cg2 vg2 1 -1 $cg1 vg1 0 1] {
 # vss and vdd
 # ----------------------------------------------------------------------
 
-# TopMetal2 trunk in the right lane from the vss rail to the decap; CG1,
-# CG2 and the decap take vss on their top plates.
+# TopMetal2 trunk in the right lane from the vss pin past the vss rail
+# to the top strap of CG2.  CG1 and CG2 take vss on their top plates.
 set trunk_x0  [expr {$strap_r + 1.2}]
 set trunk_x1  [expr {$trunk_x0 + $spine_w}]
 lassign [span vss -1 0] vss_y0 vss_y1
-lassign [dict get $cg1 box] cg1_x0 cg1_y0 cg1_x1 cg1_y1
-lassign [dict get $cg2 box] cg2_x0 cg2_y0 cg2_x1 cg2_y1
-lassign [dict get $decap box] dc_x0 dc_y0 dc_x1 dc_y1
 set trunk_y0  [expr {$bend_y + $feed_w / 2.0 + 2.5}]
 paint_box m3 $trunk_x0 [expr {$vss_y0 - 1.8}] [expr {$lane_x1 - 1.0}] $vss_y1
 stack $trunk_x0 [expr {$vss_y0 - 1.8}] $trunk_x1 $vss_y1 3 7
-paint_box m7 $trunk_x0 $trunk_y0 $trunk_x1 [expr {$dc_y1 - 0.8}]
+set trunk_y1  [expr {[lindex [plate_rows $cg2] end] + $strap_h / 2.0}]
+paint_box m7 $trunk_x0 $trunk_y0 $trunk_x1 $trunk_y1
 foreach plates [list $cg1 $cg2] {
     lassign [dict get $plates box] - - bx1 -
     foreach row_y [plate_rows $plates] {
         strap_plates $plates $row_y $trunk_x0 [expr {$bx1 - 0.8}] $strap_h
-    }
-}
-foreach row_y [plate_rows $decap] {
-    strap_plates $decap $row_y [expr {$dc_x0 + 0.8}] [expr {$dc_x1 - 0.8}] $strap_h
-}
-foreach centre [dict get $decap centres] {
-    lassign $centre cx cy
-    if {$cx > $trunk_x0 - $decap_plate / 2.0 && $cx < $trunk_x1 + $decap_plate / 2.0} {
-        paint_box via6 [expr {max($trunk_x0, $cx - $decap_plate / 2.0 + 0.3)}] \
-            [expr {$cy - $decap_plate / 2.0 + 0.3}] \
-            [expr {min($trunk_x1, $cx + $decap_plate / 2.0 - 0.3)}] \
-            [expr {$cy + $decap_plate / 2.0 - 0.3}]
     }
 }
 

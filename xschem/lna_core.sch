@@ -10,7 +10,6 @@ L 4 1000 -500 1880 -500 {}
 L 4 0 0 1500 0 {}
 L 4 1600 0 1980 0 {}
 L 4 2100 0 2700 0 {}
-L 4 0 560 2700 560 {}
 T {------------------------------------------------------------------------
 lna_core.sch  Inductorless balun-LNA core, CG pair and CS stage
 ------------------------------------------------------------------------} -560 -760 0 0 0.4 0.4 {}
@@ -65,11 +64,6 @@ T {1/60 replica, twice the source resistor
 tracks rfin by 0.8 with half the tap noise} 2300 150 0 0 0.2 0.2 {}
 T {1/60 replica, twice the source resistor
 tracks s2 by 0.8 with half the tap noise} 2300 350 0 0 0.2 0.2 {}
-T {Supply decoupling} 0 526 0 0 0.3 0.3 {}
-T {16 pF beside M4, RS2 and RD1
-sixteen 26 um plates, vdd on the bottom plate} 120 640 0 0 0.2 0.2 {}
-N 60 630 60 650 {}
-N 60 710 60 730 {}
 N 80 -320 80 -295 {}
 N 80 -295 80 -270 {}
 N 80 -210 80 -185 {}
@@ -353,12 +347,3 @@ C {lab_pin.sym} 2160 150 0 1 {name=l45 sig_type=std_logic lab=rfin}
 C {lab_pin.sym} 2160 250 0 1 {name=l46 sig_type=std_logic lab=s1r}
 C {lab_pin.sym} 2160 350 0 1 {name=l47 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 2160 450 0 1 {name=l48 sig_type=std_logic lab=s2r}
-C {sg13g2_pr/cap_cmim.sym} 60 680 0 1 {name=CD[15:0]
-model=cap_cmim
-w=26u
-l=26u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 60 630 0 1 {name=l49 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 60 730 0 1 {name=l50 sig_type=std_logic lab=vdd}
