@@ -55,9 +55,9 @@ set prow_units      {A 6 B 24}
 set prow_pattern    {A A A A A B A A A A A}
 
 # resistors: width, length and series segments
-set rs_w 1.0   ;  set rs_l 3.21   ;  set rs_segments 1
+set rs_w 1.0   ;  set rs_l 2.889  ;  set rs_segments 1
 set rd_w 1.0   ;  set rd_l 2.568  ;  set rd_segments 1
-set rt_w 1.0   ;  set rt_l 52.0   ;  set rt_segments 1
+set rt_w 1.0   ;  set rt_l 46.7   ;  set rt_segments 1
 set r3_w 0.5   ;  set r3_l 10.0   ;  set r3_segments 1
 set r4_w 0.5   ;  set r4_l 100.0  ;  set r4_segments 4
 

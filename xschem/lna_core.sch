@@ -20,13 +20,15 @@ headroom under the blocker} 220 -370 0 0 0.2 0.2 {}
 T {0.46 mA, short L for low rfin cap
 gm + gmb with RS1 || RS2
 sets the 50 ohm match} 220 -265 0 0 0.2 0.2 {}
-T {0.4 V drop, large RS for NF
-headroom caps it} 220 -150 0 0 0.2 0.2 {}
+T {10 % less source drop, replica drop lowered
+to match, for CG drain and replica feed
+headroom under the blocker} 220 -150 0 0 0.2 0.2 {}
 T {8 pF in eight 26 um plates, top plate on outp
 less CG current lost in the coupling reactance, lower NF} 620 -380 0 0 0.2 0.2 {}
 T {CG P} 1000 -534 0 0 0.3 0.3 {}
-T {0.4 V drop, large RS for NF
-headroom caps it} 1220 -370 0 0 0.2 0.2 {}
+T {10 % less source drop, replica drop lowered
+to match, for CG drain and replica feed
+headroom under the blocker} 1220 -370 0 0 0.2 0.2 {}
 T {0.44 mA, short L for low rfin cap
 gm + gmb with RS1 || RS2
 sets the 50 ohm match} 1220 -265 0 0 0.2 0.2 {}
@@ -60,10 +62,12 @@ plates, vg1 on the bottom plate by the gate strap} 1720 120 0 0 0.2 0.2 {}
 T {5 pF, vg2 to vss, four 29 um plates
 M2 gate holds still against supply ripple} 1720 320 0 0 0.2 0.2 {}
 T {Source tracking} 2100 -34 0 0 0.3 0.3 {}
-T {1/60 replica, twice the source resistor
-tracks rfin by 0.8 with half the tap noise} 2300 150 0 0 0.2 0.2 {}
-T {1/60 replica, twice the source resistor
-tracks s2 by 0.8 with half the tap noise} 2300 350 0 0 0.2 0.2 {}
+T {tracks rfin by 0.8 with half the tap noise,
+held there with the replica source
+resistors 10 % lower} 2300 150 0 0 0.2 0.2 {}
+T {tracks s2 by 0.8 with half the tap noise,
+held there with the replica source
+resistors 10 % lower} 2300 350 0 0 0.2 0.2 {}
 N 80 -320 80 -295 {}
 N 80 -295 80 -270 {}
 N 80 -210 80 -185 {}
@@ -137,13 +141,13 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 80 -130 0 0 {name=RS1
 w=1u
-l=3.21u
+l=2.889u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=900
+value=817
 }
 C {sg13g2_pr/rppd.sym} 80 -350 0 0 {name=RD1
 w=1u
@@ -172,13 +176,13 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 1080 -350 0 0 {name=RS2
 w=1u
-l=3.21u
+l=2.889u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=900
+value=817
 }
 C {sg13g2_pr/rppd.sym} 1080 -130 0 0 {name=RD2
 w=1u
@@ -277,23 +281,23 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 2160 200 0 0 {name=RT1
 w=1u
-l=52u
+l=46.7u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=13.6k
+value=12.1k
 }
 C {sg13g2_pr/rppd.sym} 2160 400 0 0 {name=RT2
 w=1u
-l=52u
+l=46.7u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=13.6k
+value=12.1k
 }
 C {lab_pin.sym} 80 -295 0 0 {name=l1 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 80 -185 0 0 {name=l2 sig_type=std_logic lab=rfin}
