@@ -33,6 +33,20 @@
 #                 current, and the shared parts are spread over the units,
 #                 so that r_feed on every unit in parallel dissipates what
 #                 the drawn network does.
+#
+# The s2 path from C0's bottom plates to M2's sources gets no resistance
+# from the extraction, which is capacitance only.  With the same sheet
+# and cut resistances, each part counted by the power it dissipates when
+# M2's 30 source strips draw the same current, and the current spread
+# evenly over C0's plates (a grid solution for their Metal5), it is:
+#
+#   Part                                          ohm
+#   C0's Metal5, plates to the bridge             0.18
+#   Metal5 bridge, 3 um wide and 23 um long       0.68
+#   Via4 from the bridge to the bus, 21 cuts      0.43
+#   Metal3 and Metal4 bus with its Via3           0.24
+#   Metal2 strips, 3 Via2 and 3 Via1 cuts each    0.26
+#   Total                                         1.79
 
 
 # ======================================================================
