@@ -31,13 +31,13 @@ T {Replicas} 0 26 0 0 0.3 0.3 {}
 T {1/60 of M1, current a little
 above its share centres the
 blocker imbalance} 220 240 0 0 0.2 0.2 {}
-T {60x RS1, 10 % low
-holds the drop down} 220 340 0 0 0.2 0.2 {}
+T {60x RS1, sets
+the 0.4 V drop} 220 340 0 0 0.2 0.2 {}
 T {1/60 of M2, current a little
 above its share centres the
 blocker imbalance} 620 240 0 0 0.2 0.2 {}
-T {60x RS2, 10 % low
-holds the drop down} 620 150 0 0 0.2 0.2 {}
+T {60x RS2, sets
+the 0.4 V drop} 620 150 0 0 0.2 0.2 {}
 T {1/3 of M3, sets vb3} 1020 240 0 0 0.2 0.2 {}
 T {1/8.6 of M4, seeds vb4
 servo trims the rest} 1420 240 0 0 0.2 0.2 {}
