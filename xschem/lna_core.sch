@@ -17,7 +17,7 @@ T {Pins} -560 -534 0 0 0.3 0.3 {}
 T {CG N} 0 -534 0 0 0.3 0.3 {}
 T {20 % less drain drop for CG drain
 headroom under the blocker} 220 -370 0 0 0.2 0.2 {}
-T {0.46 mA, short L for low rfin cap
+T {0.51 mA, short L for low rfin cap
 gm + gmb with RS1 || RS2
 sets the 50 ohm match} 220 -265 0 0 0.2 0.2 {}
 T {10 % less source drop, replica drop lowered
@@ -29,7 +29,7 @@ T {CG P} 1000 -534 0 0 0.3 0.3 {}
 T {10 % less source drop, replica drop lowered
 to match, for CG drain and replica feed
 headroom under the blocker} 1220 -370 0 0 0.2 0.2 {}
-T {0.44 mA, short L for low rfin cap
+T {0.45 mA, short L for low rfin cap
 gm + gmb with RS1 || RS2
 sets the 50 ohm match} 1220 -265 0 0 0.2 0.2 {}
 T {20 % less drain drop for CG drain
@@ -47,10 +47,10 @@ T {servo dominant pole with C4
 four 25 um segments in series} 560 140 0 0 0.2 0.2 {}
 T {gate bias feed
 from vb3} 560 340 0 0 0.2 0.2 {}
-T {1.16 mA, W ratio to M3 sets
+T {1.6 mA, W ratio to M3 sets
 the lowest f1 + f2 product} 1060 150 0 0 0.2 0.2 {}
-T {1.16 mA, gm3 + gm4
-balances CG output} 1060 320 0 0 0.2 0.2 {}
+T {1.6 mA, gm3 + gm4 through
+the divider balances CG output} 1060 320 0 0 0.2 0.2 {}
 T {4 pF in four 26 um plates, top plate on outn
 with Csh a divider on the CS output} 1260 190 0 0 0.2 0.2 {}
 T {0.6 pF, one 20 um plate, top plate on csd
