@@ -133,6 +133,17 @@ def read_run(folder):
             corner = record["where"].split(" sample ")[0]
             run.values.setdefault((record["row"], corner), []).append(value)
             run.views.setdefault(record["row"], set()).add(record["netlist"])
+
+    # signoff marks a row schematic while any cell of its run is, so a cell
+    # that it simulated from its extraction is read from the run's netlists
+    drawn = sorted(path.name.split(".")[0] for path in (folder / "netlists").glob("*.spice")
+                   if ".schematic." not in path.name)
+    if drawn:
+        label = "extracted " + " and ".join(drawn)
+        for views in run.views.values():
+            if "schematic" in views:
+                views.discard("schematic")
+                views.add(label)
     return run
 
 

@@ -134,6 +134,28 @@ def test_two_runs_give_a_view_column(tmp_path):
     assert f"{extracted} (extracted view" in header(text)
 
 
+def test_drawn_cell_in_the_run_names_the_extracted_view(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "corner_run", run)
+    (run / "netlists").mkdir()
+    (run / "netlists" / "lna_core.spice").write_text("* extracted\n")
+    (run / "netlists" / "replica_bias.schematic.spice").write_text("* schematic\n")
+
+    text = build([run])[0]
+
+    assert f"{run} (extracted lna_core view" in header(text)
+    assert "schematic view" not in header(text)
+
+
+def test_schematic_cells_only_keep_the_schematic_view(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "corner_run", run)
+    (run / "netlists").mkdir()
+    (run / "netlists" / "lna_core.schematic.spice").write_text("* schematic\n")
+
+    assert f"{run} (schematic view" in header(build([run])[0])
+
+
 # ------------------------------------------------------------
 # Refused input
 # ------------------------------------------------------------
