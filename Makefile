@@ -15,6 +15,7 @@ CROSSING_CONFIG  := crossings/kosbal.toml
 CROSSING_NAMES   := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name *= *"\(.*\)"/\1/p;}' $(CROSSING_CONFIG))
 CROSSING_CORNERS := $(subst $(space),$(comma),$(strip $(CROSSING_NAMES)))
 CROSSING_OUT     := build/crossings
+CROSSING_JOBS    ?= 3
 
 # VIEW=schematic simulates the schematics where a layout is listed too
 VIEW ?= configured
@@ -63,7 +64,7 @@ check: netlist test signoff
 crossings: netlist layout
 	@mkdir -p build
 	signoff sim $(CROSSING_CONFIG) $(BENCHES) --corner $(CROSSING_CORNERS) \
-	    --samples 0 -j 3 --out $(CROSSING_OUT) \
+	    --samples 0 -j $(CROSSING_JOBS) --out $(CROSSING_OUT) \
 	    $(if $(filter schematic,$(VIEW)),--schematic) 2>&1 | tee build/crossings.log
 	$(PYTHON) doc/corner_table.py $(CROSSING_OUT) --config $(CROSSING_CONFIG) \
 	    --corners $(CROSSING_CORNERS) --title "KOSBAL Crossing Corners" \
