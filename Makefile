@@ -20,7 +20,7 @@ CROSSING_JOBS    ?= 3
 # VIEW=schematic simulates the schematics where a layout is listed too
 VIEW ?= configured
 
-.PHONY: all netlist layout results test signoff check crossings clean
+.PHONY: all netlist layout results test signoff check crossings locked clean
 
 all: results
 
@@ -68,7 +68,21 @@ crossings: netlist layout
 	    $(if $(filter schematic,$(VIEW)),--schematic) 2>&1 | tee build/crossings.log
 	$(PYTHON) doc/corner_table.py $(CROSSING_OUT) --config $(CROSSING_CONFIG) \
 	    --corners $(CROSSING_CORNERS) --title "KOSBAL Crossing Corners" \
-	    --output doc/crossings.rst
+	    --output doc/crossings.rst --part
+
+# Every bench at the locked corners on the schematic and on the drawn
+# core, side by side, for the design note
+LOCKED_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+locked: netlist layout
+	@mkdir -p build
+	signoff sim $(CONFIG) $(BENCHES) --corner $(LOCKED_CORNERS) -j $(CROSSING_JOBS) \
+	    --schematic --out build/locked/schematic > build/locked.log 2>&1 || true
+	signoff sim $(CONFIG) $(BENCHES) --corner $(LOCKED_CORNERS) -j $(CROSSING_JOBS) \
+	    --out build/locked/extracted >> build/locked.log 2>&1 || true
+	$(PYTHON) doc/corner_table.py build/locked/schematic build/locked/extracted \
+	    --config $(CONFIG) --corners $(LOCKED_CORNERS) --title "KOSBAL Locked Corners" \
+	    --output doc/locked.rst --part
 
 clean:
 	rm -rf build

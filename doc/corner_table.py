@@ -181,7 +181,7 @@ def _number(value):
     return f"{value:.2f}" if abs(value) >= 1 else f"{value:.3f}"
 
 
-def build(config, folders, title, output, corner_names=None):
+def build(config, folders, title, output, corner_names=None, part=False):
     corners, rows = read_config(config)
     runs = [read_run(folder) for folder in folders]
 
@@ -245,6 +245,8 @@ def build(config, folders, title, output, corner_names=None):
 
     views = sorted({line[1] for line in lines} - {"none"})
     text = _document(config, runs, title, output, shown, lines, misses, views, figures)
+    if part:
+        text = _part(text)
     return text, misses
 
 
@@ -324,6 +326,29 @@ def _document(config, runs, title, output, corners, lines, misses, views, figure
     return "\n".join(parts)
 
 
+def _part(text):
+    """The document without its title and section titles, for an include.
+
+    Each title line is followed by its rule line of the same length, and the
+    document title sits between two such rules.
+    """
+    lines = text.split("\n")
+    kept, skip = [], 0
+    for index, line in enumerate(lines):
+        if skip:
+            skip -= 1
+            continue
+        following = lines[index + 1] if index + 1 < len(lines) else ""
+        if line and set(line) == {"="} and following and lines[index + 2:index + 3] == [line]:
+            skip = 2
+            continue
+        if line and following and set(following) == {"="} and len(following) == len(line):
+            skip = 1
+            continue
+        kept.append(line)
+    return "\n".join(kept).replace("\n\n\n", "\n\n")
+
+
 def _view(run):
     return " and ".join(sorted(set().union(*run.views.values()))) or "no"
 
@@ -358,11 +383,14 @@ def main(argv=None):
     parser.add_argument("--title", required=True, help="document title")
     parser.add_argument("--output", required=True, help="reStructuredText file to write")
     parser.add_argument("--corners", help="corners to show, with commas between them")
+    parser.add_argument("--part", action="store_true",
+                        help="leave the titles out, for an include in another document")
     args = parser.parse_args(argv)
 
     corners = args.corners.split(",") if args.corners else None
     try:
-        text, misses = build(args.config, args.folders, args.title, args.output, corners)
+        text, misses = build(args.config, args.folders, args.title, args.output, corners,
+                             part=args.part)
     except (ValueError, KeyError) as error:
         print(f"corner_table: error: {error}", file=sys.stderr)
         return 1

@@ -156,6 +156,16 @@ def test_schematic_cells_only_keep_the_schematic_view(tmp_path):
     assert f"{run} (schematic view" in header(build([run])[0])
 
 
+def test_part_has_the_tables_without_titles():
+    whole = build()[0]
+    part = corner_table.build(CONFIG, [str(CASES / "corner_run")], "Test Corners",
+                              "build/test.rst", None, part=True)[0]
+
+    assert "Test Corners" in whole and "Test Corners\n" not in part.split("Generated", 1)[1]
+    assert "2. Figures" not in part and "3. Misses" not in part
+    assert table_lines(whole, "2. Figures") == table_lines(part, "every row of")
+
+
 # ------------------------------------------------------------
 # Refused input
 # ------------------------------------------------------------
