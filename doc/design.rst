@@ -25,47 +25,61 @@ The CS gates take the input through C3 and C4 and their DC through R3 and
 R4. A single-stage OTA holds the tied CS drains ``csd`` at mid-supply by
 moving M4's gate bias through R4.
 
+The CS drains reach ``outn`` through C5, and a 0.6 pF plate (Csh) from
+``csd`` to vss forms a capacitive divider with C5 into the load. The
+divider delivers about 0.8 of the CS current to ``outn``, and the CS
+current is set high enough to balance the outputs through it. With the
+outputs balanced, the CS noise referred to the input goes as the fraction
+that the divider delivers, because the CS gm that balance asks for rises as
+that fraction falls while the CS noise current only rises as the square
+root of gm (section 6).
+
 The gate biases come from ``replica_bias``, which mirrors the 20 uA
-reference into 1/30 copies of M1 and M2 with 30 times their source
-resistors, a 1/3 copy of M3 and a copy of M4 that seeds the servo. The
-replica sources of M1 and M2 are tied to the core sources through RT1 and
-RT2 (about 6.8 kohm). The replica source then follows the core source DC by
-about 0.8, and vg1 and vg2 move with the self-bias that a blocker sets up
-across RS1 and RS2 (section 4).
+reference into 1/60 copies of M1 and M2 with 60 times their source
+resistors, a copy of M3 and a copy of M4 that seeds the servo. The replica
+sources of M1 and M2 are tied to the core sources through RT1 and RT2, so
+vg1 and vg2 follow the self-bias that a blocker sets up across RS1 and RS2
+(section 4). M1's replica is fed from a mirror of its own, wide enough to
+stay near saturation when vg1 rises under the blocker, and the NMOS mirror
+ratios are set by finger count of 1 um fingers.
 
 The cells and their ports are listed in the next table, in netlist order.
 
-============  ======  ====================================================
-Cell          View    Ports
-============  ======  ====================================================
-kosbal        SPICE   rfin outp outn iref vdd vss
-lna_core      xschem  rfin outp outn vg1 vg2 vb3 vb4 csd s1r s2r vdd vss
-replica_bias  xschem  iref vg1 vg2 vb3 vb4r ibn s1r s2r vdd vss
-servo_ota     xschem  csd vb4r ibn vb4 vdd vss
-============  ======  ====================================================
+=============  =============  ====================================================
+Cell           View           Ports
+=============  =============  ====================================================
+kosbal         SPICE          rfin outp outn iref vdd vss
+lna_core       xschem, drawn  rfin outp outn vg1 vg2 vb3 vb4 csd s1r s2r vdd vss
+replica_bias   xschem         iref vg1 vg2 vb3 vb4r ibn s1r s2r vdd vss
+servo_ota      xschem         csd vb4r ibn vb4 vdd vss
+=============  =============  ====================================================
 
-Each device's size reason is written beside it in its schematic. The
-schematics carry kit ``cparasitic`` estimates for the wire loads and for
-C0's bottom plate on ``s2``.
+Each device's size reason is written beside it in its schematic.
+``lna_core`` is drawn by ``layout/lna_core.tcl`` (section 8), its schematic
+follows the drawn plates one instance per plate and carries no wire-load
+estimate, and every bench of the sign-off simulates its extracted netlist.
+``replica_bias`` and ``servo_ota`` stay schematics, with the first
+circuit's wire-load estimates.
 
 2. Operating point
 ==================
 
 The operating point at tt, 1.2 V, 27 C, is given in the next table
-(ngspice ``op`` of the xschem netlists with the bench of section 6).
+(ngspice ``op`` of the schematic netlists with the bench of section 9).
 
 =========  ==========  =========  ===========================================
 Device     Current     gm         Note
 =========  ==========  =========  ===========================================
-M1         0.46 mA     8.60 mS    gmb 0.81 mS, source at 0.41 V
-M2         0.44 mA     7.26 mS    source at 0.79 V
-M3         1.16 mA     7.78 mS    VGS 0.73 V, Vth 0.44 V
-M4         1.17 mA     9.65 mS    VSG 0.62 V, Vth 0.41 V
-replica    0.60 mA                M3 copy 0.40 mA, M4 copy 0.14 mA
+M1         0.51 mA     9.34 mS    gmb 0.87 mS, source at 0.42 V, VDS 0.41 V
+M2         0.45 mA     7.45 mS    source at 0.83 V, VSD 0.51 V
+M3         1.61 mA     9.25 mS    VGS 0.78 V, Vth 0.44 V
+M4         1.61 mA     11.56 mS   VSG 0.67 V, Vth 0.41 V
+replica    0.81 mA                M3 copy 0.57 mA, M4 copy 0.19 mA
 servo      0.035 mA               tail 20 uA, dividers
 =========  ==========  =========  ===========================================
 
-The supply current is 2.72 mA, and the power bench reads 3.27 mW at tt.
+The supply current is 3.44 mA, and the power bench reads 4.13 mW at tt on
+the extracted core.
 
 3. Characterisation and sizing
 ==============================
@@ -81,20 +95,12 @@ The choices made from it are the following.
 
 - L = 0.13 um for M1 and M2, because the two CG branches then add about
   0.2 pF to ``rfin`` against 0.36 pF at 0.2 um (0.5 mA, ss_cold).
-- About 0.45 mA per CG device with RS = RD of about 900 ohm, so a drop of
-  0.41 V. The characterisation recommends 0.5 mA and a 0.3 V drop (600 ohm)
-  for gate margin. Resistors near 600 ohm give a noise figure of 5.9 to
-  6.2 dB at 105 C (design review, finding 11), so the larger resistors were
-  kept and the margin was checked in the whole circuit instead.
 - 180 um (60 fingers of 3 um) for both CG devices, which sets Re(Yin) at
-  1 GHz to 20.2 mS at tt.
-
-The gate margins of the whole circuit at ss_cold, 1.14 V, are taken from
-the startup bench and from a scratch blocker run to 1.5 us. vg1 sits at
-0.966 V (174 mV below vdd) and vg2 at 0.148 V. Under the blocker vg1 rises
-to 1.026 V (114 mV below vdd) and vg2 falls to 0.096 V. Both stay clear of
-the 80 mV budget, but the replica feeds MP1 and MN1 leave saturation there
-(design review, finding 18).
+  1 GHz to about 21 mS at tt on the drawn core.
+- RS1 = RS2 of about 820 ohm (2.89 um of rppd) with a drop of 0.42 V, and
+  RD1 = RD2 of about 670 ohm (2.57 um). The first circuit had 900 ohm for
+  both. The lower values buy CG drain and replica feed headroom under the
+  blocker (section 7), and the CS output divider pays back their noise.
 
 The CS pair was sized against the simulated CG output current. Its current
 sets the small-signal balance at 1 GHz, and the N/P width ratio sets its
@@ -104,66 +110,34 @@ second-order product (section 5).
 ===================
 
 Under the -10 dBm blocker at 1.7 GHz, each CG device's rectified current
-flows through its own source resistor. ``rfin`` rises by 55 to 72 mV and
-``s2`` falls by 37 to 51 mV, and the CG path compresses while the CS path
-holds. The input voltage rises as the CG conductance falls, so the CS output
-grows a little at the same time.
+flows through its own source resistor. ``rfin`` rises and ``s2`` falls, and
+the CG path compresses while the CS path holds or grows. Tying the replica
+sources to the core sources through RT1 and RT2 makes vg1 and vg2 follow
+the self-bias. With the 1/60 replicas RT1 and RT2 are 46.7 um, so the
+replica source follows the core source by 0.8 as in the first circuit, with
+half the tap noise. The tracking is a positive DC feedback with a loop gain
+of 0.54 to 0.62, and it has a single operating point over a full gate
+sweep.
 
-The runs of the core with RS1 and RS2 in place are summarised in the next
-table. The moves are the change of each output current at 1 GHz under the
-blocker against its small-signal value. The runs were scratch decks of 400
-ns with windows at 300 and 390 ns, except for the final design, whose
-moves were computed from the blocker waveforms of the sign-off run of
-section 6 and a 1 GHz ac run at the same corner.
-
-======================================  =======  =======  =======  =========
-Variant                                 Corner   i_p      i_n      Imbalance
-======================================  =======  =======  =======  =========
-First cut                               tt       -0.87    +0.47    1.53
-First cut                               ss_cold  -1.16    +0.71    1.63
-First cut                               ff_hot   -0.67    +0.31    1.46
-CG 240 um                               tt       -0.88    +0.53    1.05
-CG 400 um                               tt       -0.85    +0.59    0.37
-Tracking 0.5, 1/10 replica              tt       -0.67    +0.36    1.26
-Tracking 0.75, 1/10 replica             tt       -0.47    +0.24    0.99
-Tracking 0.9, 1/10 replica              tt       -0.27    +0.12    0.72
-Final, tracking 0.8, 1/30 replica       tt       -0.44    +0.16    0.54
-Final                                   ss_cold  -0.72    +0.31    0.68
-Final                                   ff_hot   -0.32    +0.07    0.41
-======================================  =======  =======  =======  =========
-
-Moves and imbalance are in dB. A wider CG only shifts the small-signal
-balance, and its blocker move stays near -1.4 dB, while the capacitance at
-``rfin`` climbs to 0.96 pF at 400 um. CS width and CS gate DC taken from
-the low-passed ``s2`` moved the imbalance by less than 0.35 dB (see the
-failure notes). Tracking the CG sources in the replicas acts on the cause,
-and its cost is the noise of RT1 and RT2 (0.05 dB at 0.5, 0.37 dB at 0.9
-with 1/10 replicas). At 0.8 with 1/30 replicas RT1 and RT2 add about 0.02 dB
-at ss_hot. A tracking of 0.9 with 1/30 replicas brought the path moves to
-0.37 dB at tt but raised the noise figure at ss_hot to 5.45 dB, so 0.8 was
-kept.
-
-The budget asks the two paths to move within 0.5 dB of each other. The
-final design meets it only at ff_hot (0.39 dB), and tt (0.60 dB) and
-ss_cold (1.03 dB) are above it. The row itself is met with margin at every corner,
-because the small-signal balance was set a little towards ``outp`` at the
-cold corners, the side that the blocker pulls away from.
-
-The tracking is a positive DC feedback. ``rfin`` rises with M1's current
-and vg1 follows ``rfin``. With the loop broken at the CG gates its gain is
-0.54 to 0.62 at the five corners, with a single operating point over a full
-gate sweep. An offset between a core device and its replica therefore moves
-the gate about twice as far as without tracking. The 30-seed balance run
-(section 6) includes this.
+The blocker bench prints the move of each output under the blocker against
+its small-signal value at 1 GHz (ac point in the same deck). On the drawn
+core the CG path moves by -0.28 to -0.59 dB and the CS path by 0.00 to
++0.23 dB at the locked corners, so the two paths move 0.31 to 0.82 dB apart
+against the plan's 0.5 dB (section 9 has every corner). The row itself is
+met at every corner and crossing, because the small-signal balance leans
+towards ``outp`` at the corners where the paths move most (section 7).
 
 5. Second-order cancellation
 ============================
 
 The N/P width ratio of the CS pair sets its own second-order product at the
 tied drains. The twotone bench prints the f1 + f2 product of ``outn`` alone
-with 1.0 and 1.1 GHz tones at -25 and -20 dBm. A sweep of M4's width at a
-fixed CS current at tt gave the IIP2 of the CS output in the next table
-(scratch runs of the twotone deck).
+with 1.0 and 1.1 GHz tones at -30 and -25 dBm, read 340 ns and 500 ns after
+the tones start, when the servo has settled. The measurement fails when the
+fundamental and IM2 slopes are more than 0.1 from 1 and 2, or when the two
+windows differ. A sweep of M4's width at a fixed CS current at tt (first
+circuit, scratch runs of the old twotone deck) gave the IIP2 of the CS
+output in the next table.
 
 =============  ======  ======  ======  ======  ======  ======  ======
 M4 width (um)  36      42      51      60      72      90      120
@@ -172,98 +146,277 @@ IIP2 (dBm)     +11.9   +13.2   +15.1   +16.8   +18.3   +17.9   +14.8
 =============  ======  ======  ======  ======  ======  ======  ======
 
 M4 is 72 um. Near the optimum the CS output's product is set by the
-second-order content of the ``rfin`` voltage itself (-39 dBc at -25 dBm per
-tone), which the CG input conductance makes. The project holds the CS
-output's IIP2 at +16 dBm or more at every corner, the figure of a pair with
-no cancellation at this current, as its own row ``iip2_cs``.
+second-order content of the ``rfin`` voltage itself, which the CG input
+conductance makes. The project holds the CS output's IIP2 at +16 dBm or
+more at every corner as its own row ``iip2_cs``. At -40 C the optimum moves
+away from the drawn ratio, and no width from 60 to 84 um reaches +16 dBm at
+ss, 1.14 V, -40 C with bcs passives (failure note 1.10).
 
-6. Results
+6. Noise and distortion cancellation
+====================================
+
+The noise bench prints how far the channel noise of M1 and M2 is cancelled:
+their contribution to the differential output against their contribution
+to ``outp`` alone, each referred to the input through the gain of that
+output (``cg_cancel_db``). It reads 13.7 to 18.8 dB at the locked corners on
+the drawn core, and M1 and M2 then make 0.7 to 2.4 % of the added noise.
+
+The added noise at 1 GHz, from the per-device contributions of ``.noise``
+on the schematic, is shared as the next table gives.
+
+==============  ===============  =======================
+Contributor     tt               ss, 1.14 V, 105 C, bcs
+==============  ===============  =======================
+M4              54 %             52 %
+M3              26 %             25 %
+RD1 and RD2     10 %             12 %
+RS1 and RS2     8 %              7 %
+M1 and M2       1.4 %            2.7 %
+RT1 and RT2     0.5 %            0.5 %
+Others          under 0.3 %      under 0.3 %
+==============  ===============  =======================
+
+The CS pair makes most of the added noise. With the outputs balanced, the
+CS noise referred to the input is F_CS = gamma x delta / alpha, where alpha
+is the fraction of the input current that the CG path delivers to
+``outp`` and delta the fraction of the CS current that reaches ``outn``.
+In the first circuit delta was set by the CS drains' own output
+conductance alone. The divider of C5 (4 pF) and Csh (0.6 pF) lowers it to
+about four fifths of its former value without adding noise, and the CS
+current was raised from 1.16 mA to 1.61 mA to restore the balance. With
+C1 and C2 at 8 pF (less CG current lost in their reactance) and the 1/60
+replicas (half the tap noise), the noise figure at ss, 1.14 V, 105 C, bcs
+fell from 5.53 to 5.23 dB on the schematic, of which the divider and the
+CS current make about 0.24 dB. An independent check with a noisy 290 K
+source agreed within 0.01 dB.
+
+The divider is frequency dependent, because its two plates see the 25 ohm
+load in series with C5. The CS output therefore falls 0.2 to 0.3 dB more
+than the CG output from 1 to 2.5 GHz, and the phase error between the
+outputs reaches 7 to 10 degrees at 2.5 GHz on the drawn core. A flatter divider (2.4 pF and 0.36 pF) cut the tilt to 0.1 dB
+but raised the f1 + f2 product of the CS output by 1 dB, because the steeper
+divider had been attenuating that 2.1 GHz product, and was not kept. The
+ac bench prints the imbalance at 0.4 and 2.5 GHz and the phase error over
+the band.
+
+The twotone bench prints the IIP3 of ``outp`` alone, ``outn`` alone and the
+differential output. At tt on the drawn core they are +0.9, +2.1 and
++7.2 dBm, so the differential IIP3 lies 5.1 dB above that of ``outn`` and
+6.3 dB above that of ``outp``.
+
+7. Corner closure
+=================
+
+The first circuit met every locked row on the schematic, but at the
+crossings of the plan it read a noise figure of 5.53 dB at ss, 1.14 V,
+105 C with bcs passives, a blocker imbalance of 1.10 dB at ff, 1.26 V,
+-40 C with wcs passives, and a CS-output IIP2 of +15.65 dBm at ss, 1.14 V,
+-40 C with bcs passives. The noise figure at ss_hot left 0.14 dB for the
+layout.
+
+The trade between the hot noise figure and the cold blocker imbalance over
+the resistor, bias and divider choices tried is given in the next table.
+Every line is one ``signoff sim`` of the noise bench at
+ss_lv_hot_bcs and the blocker bench at ff_hv_cold_wcs on variant netlists
+of the schematic, with the first circuit's wire-load estimates, and VDS1 is
+the smallest drain-source voltage of M1 at ff_hv_cold_wcs under the
+blocker. The chosen design is marked.
+
+=====================================================  ==========  ==========  ==========
+Variant                                                NF (dB)     Blocker     VDS1 (V)
+                                                                   (dB)
+=====================================================  ==========  ==========  ==========
+First circuit                                          5.53        1.10        0.087
+RD1, RD2 11 % larger                                   5.49        1.19        0.048
+RD1, RD2 10 % smaller                                  5.56        1.04        0.124
+RS1, RS2 and their replicas 11 % larger                5.48        1.33        0.057
+CS current 8 % lower                                   5.53        0.75        0.087
+CG current 10 % higher                                 5.50        0.85        0.050
+1/60 replicas, RT doubled                              5.50        1.27        0.070
+1/60 replicas, C1 to C4 doubled, CS 8 % lower          5.43        0.90        0.072
+1/60 replicas, C1, C2 doubled, divider, CS 25 % up     5.23        0.87        0.072
+the same, MP1 own mirror, CG2 to vss                   5.23        0.94        0.091
+the same, RS and RD 10 % larger at the same drop       5.17        1.37        0.057
+the same, tracking 0.9                                 5.28        0.76        0.073
+divider variant, RD 20 % smaller                       5.32        0.79        0.148
+divider variant, replica drop 15 % lower               5.26        1.24        0.126
+Chosen: RD 20 % and RS 10 % smaller, CS 5 % up         5.34        0.83        0.151
+=====================================================  ==========  ==========  ==========
+
+First-order changes of the resistors move the two figures in opposite
+directions, as the first review found. The divider moves the noise figure
+by -0.3 dB with little effect on the blocker, and the small-signal balance
+sets the blocker figure: the balance spreads by about 0.9 dB over the
+thirteen corners (the source resistors' share of the input conductance
+follows the passive corner, and the CS gm follows the process more than the
+CG gm does), and the CS current relative to the CG current was set so that
+the fast, wcs corners sit near balance and the others lean towards
+``outp``, the side that the blocker pulls away from. The noise figure gained
+from the divider was then partly spent on headroom.
+
+The plan's budget asks that each CG device keep its VDS above its VDSAT at
+the blocker's peaks at every corner and crossing, and that the replica feeds
+stay in saturation. The blocker bench prints both margins from the devices'
+own vdss. Three attempts (failure notes 1.9 and 1.12) raised M1's worst
+margin from -98 mV to -59 mV (tt, 1.14 V, 105 C, wcs), at 0.1 dB of noise
+figure, and the imbalance barely followed it. The budget stays open with
+its figures in the pending list, and every corner and crossing meets the
+blocker row.
+
+8. Layout
+=========
+
+``lna_core`` is drawn by one Magic script, ``layout/lna_core.tcl``, run by
+``make layout``, which places the kit's devices through Magic's sg13g2
+device generators, wires them, runs Magic's own DRC (the build fails on any
+error) and writes ``build/layout/lna_core.gds``. ``layout/fix_gds.py`` adds
+the EXTBlock and implant layers that the kit's LVS needs over the rppd and
+rhigh bodies. The kit's KLayout DRC, LVS (Magic and netgen) and extraction
+are run by ``signoff run signoff/lna_core.toml``, which also holds the
+core's input conductance at 1 GHz within 16.7 to 25 mS on the extracted
+core at tt, ss_cold and ff_hot. The cell is 77,946 um2 (``lna_core.area_um2``).
+
+.. image:: lna_core_layout.png
+   :width: 60 %
+
+The next table lists how the drawing meets what the review asked of it.
+
+=========================  ===================================================
+Item                       Drawing
+=========================  ===================================================
+Matching                   M1 with M3 in one NMOS row and M2 with M4 in one
+                           PMOS row, 3 um fingers, common centroid with the CS
+                           units in the middle and 2-finger dummies at the
+                           ends, ties beside every CS unit in a tie ring
+rfin                       TopMetal2 spine over C3, C4 and C0, Metal3 and
+                           Metal4 bus along M1's sources, RT1 tapped on that
+                           bus; route resistance in the script's header
+s2                         C0's bottom plates beside M2, 1.79 ohm from the
+                           plates to M2's sources (script header)
+Kelvin returns             RS1's vss end on its own Metal4 to the vss pin,
+                           RS2's vdd end at the vdd pin
+Outputs                    top plates of C1, C2 and C5 on the outputs, bottom
+                           plates on d1, d2 and csd, a TopMetal2 dummy on
+                           outn; 33.4 fF and 33.3 fF to ground extracted
+Gate decoupling            CG1 and CG2 beside the M1 and M2 gate straps
+Supply decoupling          none (section 10)
+=========================  ===================================================
+
+Magic's cap_cmim generator stops at 30 um plates, so C0 is twelve 30 um
+plates, C1 and C2 eight 26 um plates each, C3 two 26 um plates, C4 three
+30 um plates, C5 four 26 um plates and CG1, CG2 four 29 um plates each. The
+schematic follows the drawn plates one instance per plate. The first drawing
+gave 0.96 pF at ``rfin`` at 2.5 GHz and an S11 of -8.3 dB at ss_hot on the
+extracted core. Moving the CS units to the middle of the rows, feeding the
+CG gates on the drain side and the CS gates on the source side, larger
+plates and TopMetal2 over the rfin plates brought it to 0.73 pF (failure
+note 1.13).
+
+Magic extracts capacitance only, so the gate resistance of M1 to M4 is
+worked out from the drawn geometry by the script and written to
+``build/layout/lna_core_gates.csv``: 7 ohm/sq salicided GatPoly over
+W/L/12 squares for a finger contacted at both ends, the 15 ohm contacts,
+and the feed from the gate's capacitor through tracks, stubs and bars with
+the sheet and cut resistances of Magic's extraction tech, each part counted
+by the power it dissipates. The ``noise_rg`` bench puts these as explicit
+resistors in series with every extracted unit's gate, and the project row
+``nf_rg`` holds that noise figure at 5.5 dB at every corner. The values are
+given in the next table.
+
+======  =======  =====  ===================  ===============  ===============
+Device  Fingers  Units  Fingers per unit     r_finger (ohm)   r_feed (ohm)
+======  =======  =====  ===================  ===============  ===============
+M1      60       6      10                   20.96            10.34
+M2      60       10     6                    20.96            15.85
+M3      6        1      6                    20.96            4.27
+M4      24       1      24                   20.96            2.83
+======  =======  =====  ===================  ===============  ===============
+
+The kit's sg13_lv cards at rfmode=0 have no gate sheet resistance (rshg
+is 0) and only the interface term rint, so the explicit resistors are not
+counted twice. The kit's rfmode=1 selects the model of its own RF
+transistor layout, with a fixed gate resistance of 40 ohm (NMOS) and 22 ohm
+(PMOS) and a gate sheet of 3 and 20 ohm/sq. Set on M1 to M4 of the
+schematic, it reads 5.22 dB at tt and 5.95 dB at ss_hot, against 4.31 and
+5.11 dB without it (noise bench, ``signoff sim --schematic``). It
+describes that layout, not this one, whose effective gate resistance is
+about 2 ohm for M1 and 8 ohm for M3.
+
+9. Results
 ==========
 
-The figures below come from ``signoff run signoff/kosbal.toml``, run by
-``.ci/run`` on a clean clone on 2026-12-23, on the xschem netlists with
-their wire-load estimates (schematic view). The netlists and testbenches
-have not changed since that run. No layout is drawn yet, so no figure is
-extracted. The next table lists every figure at every corner. The VDS1 row
-is the smallest instantaneous drain-source voltage of M1 in the blocker's
-second window.
+The figures of this section come from the runs named with each table. The
+view of every figure is named: schematic (xschem netlists), or extracted
+(the drawn ``lna_core`` from its extraction, with the bias cells as
+schematics).
 
-========================  =======  =======  =======  =======  =======  ========
-Figure                    tt       ss_cold  ss_hot   ff_cold  ff_hot   Limit
-========================  =======  =======  =======  =======  =======  ========
-Gain at 1 GHz (dB)        4.04     4.11     3.30     4.65     3.93
-Band deviation (dB)       0.34     0.36     0.38     0.30     0.31     1.0 max
-S11 worst (dB)            -11.4    -11.2    -10.6    -11.4    -11.6    -9 max
-rfin capacitance (pF)     0.705    0.728    0.701    0.721    0.686
-Imbalance at 1 GHz (dB)   0.06     0.35     0.20     0.02     0.02
-Noise figure (dB)         4.55     3.81     5.36     3.84     5.34     5.5 max
-Blocker imbalance (dB)    0.54     0.68     0.32     0.68     0.41     1.0 max
-Window delta (dB)         0.000    0.000    0.000    0.000    0.000    0.05 max
-VDS1 under blocker (V)    0.145    0.125    0.087    0.216    0.183
-IIP3 (dBm)                +7.0     +5.8     +5.8     +8.5     +7.8     -5 min
-CS output IIP2 (dBm)      +18.4    +17.2    +19.8    +16.5    +19.8    +16 min
-Servo phase margin (deg)  78.0     72.6     81.6     75.2     86.2     60 min
-Servo crossover (MHz)     1.99     1.90     1.43     2.77     1.80
-Servo loop gain (dB)      26.1     30.0     24.2     27.2     20.0
-Function gain (dB)        4.03     4.10     3.28     4.64     3.91     3.0 min
-Start-up csd error (mV)   11.1     3.6      8.4      14.1     22.8     50 max
-Power (mW)                3.27                                         8.5 max
-========================  =======  =======  =======  =======  =======  ========
+9.1 Locked corners
+------------------
 
-The 30-seed mismatch run at tt gives an imbalance at 1 GHz of 0.003 to
-0.373 dB, with a standard deviation of 0.095 dB (limit 1 dB for every
-sample). The stretch targets read 4.55 dB of noise figure (4 dB target,
-missed) and +7.0 dBm of IIP3 (+4 dBm target, met) at tt. The 1 dB band of
-the gain reaches below 0.12 GHz and above 3.9 GHz at every corner.
+.. include:: locked.rst
 
-7. Budgets moved
-================
+9.2 Crossing corners
+--------------------
+
+.. include:: crossings.rst
+
+9.3 Mismatch
+------------
+
+The 30-seed mismatch run at tt on the extracted core gives an imbalance at
+1 GHz of at most 0.570 dB (limit 1 dB for every sample), around the
+nominal +0.20 dB.
+
+9.4 Supply rejection
+--------------------
+
+The supply bench drives a small-signal source in series with the supply,
+through a pin model of 1 nH and 0.5 ohm, with the loads' mid-supply held at
+DC, and prints the differential output current per volt of ripple against
+the differential output current per volt of source EMF. It reads -5.0 to
+-7.0 dB from 0.4 to 2.5 GHz at the locked corners on the extracted core,
+and about the same with the pin model shorted. The project rows
+``psr_0g4``, ``psr_1g`` and ``psr_2g5`` hold it at -4 dB or better.
+
+10. Budgets moved
+=================
 
 Some budgets of the plan were not held. They are listed in the next table
 with the reason.
 
-=========================  ============  ==================  ================================
-Item                       Budget        Design              Reason
-=========================  ============  ==================  ================================
-Source-resistor drop       0.3 to 0.4 V  0.41 V              900 ohm for noise figure at 105 C
-Capacitance at rfin        0.65 pF       0.69 to 0.73 pF     M4's wider gate through C4, S11 still -10.6 dB or better
-Blocker path moves         0.5 dB        0.39 to 1.03 dB     see section 4
-Servo loop gain            25 to 30 dB   20.0 to 30.0 dB     ff_hot is lowest, csd error still 23 mV
-Noise figure at 105 C      5.3 dB        5.36 dB (ss_hot)    the first cut read 5.37 dB, M3 and M4 make most of it
-CS copy scale k            at most 3     M4 copy 1/8.6       the servo sets M4, so its copy only seeds vb4
-CG copy scale              at most 1/10  1/30                larger replica resistors let RT stay large for noise
-=========================  ============  ==================  ================================
+=========================  ============  ====================  ======================================
+Item                       Budget        Design                Reason
+=========================  ============  ====================  ======================================
+CG current, each device    0.35 to 0.5   M1 0.51 mA, M2        RS 10 % lower at the same replica
+                           mA            0.45 mA at tt         drop
+RS1 = RS2, RD1 = RD2       0.8 to 1      RS 820, RD 670 ohm    headroom under the blocker
+                           kohm
+Capacitance at rfin        0.65 pF       0.72 to 0.75 pF       drawn core, S11 still -10.8 dB or
+                                         extracted             better
+Blocker path moves         0.5 dB        0.31 to 0.82 dB       section 4, row met
+CG drain headroom          VDS > VDSAT   M1 -59 mV worst       section 7, failure note 1.9
+Replica feeds              saturated     MP1, MN1 to -15 mV    failure note 1.12
+Local supply decoupling    MIM in core   none                  resonates with the pin in the band
+                                                               (failure note 1.11)
+replica_bias current       0.8 mA        0.81 mA               CS copy raised with the CS current
+CG copy scale              1/10          1/60                  larger RS1R lets RT stay large for
+                                                               noise
+Servo loop gain            25 to 30 dB   20.4 to 29.4 dB       ff_hot is lowest, csd error 15 mV
+NF before drawing          5.4 dB        5.16 dB ss_hot        met, 5.24 dB with gate resistance
+=========================  ============  ====================  ======================================
 
-8. Bench run time
-=================
+11. Bench run time
+==================
 
-The CPU time of each bench at tt, one ngspice thread, is given in the next
-table. The sign-off run repeats each bench at five corners (balance at 30
-samples of tt) and runs them in parallel.
+The whole sign-off run of ``signoff/kosbal.toml`` took 11.7 minutes on 8
+cores, with 71 minutes of CPU time. The blocker bench takes about 8 minutes
+per corner on the extracted core against 1.3 minutes on the schematic,
+because the extraction adds several hundred coupling capacitors. The
+analog configuration ``signoff/lna_core.toml`` takes about 10 s.
 
-=========  ===========  =======  ==========
-Bench      CPU at tt    Runs     CPU in all
-=========  ===========  =======  ==========
-ac         1.7 s        5        9 s
-noise      1.9 s        5        10 s
-servo      1.8 s        5        9 s
-power      1.6 s        1        2 s
-startup    2.0 s        5        10 s
-function   37 s         5        187 s
-blocker    71 s         5        354 s
-twotone    8.6 s        5        43 s
-balance    0.3 s        30       9 s
-=========  ===========  =======  ==========
+12. Not run yet
+===============
 
-The figures were taken with ``/usr/bin/time`` around ``signoff sim`` of
-each bench at tt, one after another, and the totals are the tt figure times
-the number of runs. The whole sign-off run took 118 s on 8 cores, with 760 s
-of CPU time including the tool's own work.
-
-9. Not run yet
-==============
-
-No layout is drawn, so there is no DRC, LVS or extracted figure. The
-crossing runs of the verification plan, the Verilog-A model with its bench
-and long records, and the planted faults are not built. Each stands in the
+The Verilog-A model with its bench and long records, and the planted
+faults, are not built. The datasheet is not written. Each stands in the
 pending list of the sign-off configuration.

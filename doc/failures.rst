@@ -220,3 +220,27 @@ feeds later raised 8 % the margin is -23 mV at ss_cold and -32 mV at
 ss_hot, and MN1 reads -34 mV at ss_hot. Widening the whole NMOS mirror four
 times moved the CG current by 6 to 8 % and was not kept. The budget stays
 open in the pending list with these figures.
+
+1.13 Input capacitance of the first drawing
+-------------------------------------------
+
+The first drawing of lna_core gave 0.96 pF at rfin at 2.5 GHz on the
+extracted core, against 0.69 to 0.73 pF on the schematic with its wire-load
+estimates, and the whole amplifier on the extracted core read an S11 of
+-8.3 dB at ss_hot and -8.9 dB at tt against the specification's -9 dB.
+Taking the extracted capacitors out one group at a time showed about 90 fF
+from the edges of the top plates on rfin, 120 fF from C0's bottom plates on
+s2 (tied to rfin through 16 pF), 170 fF on g3 and g4 (of which 55 fF were
+the C3 and C4 bottom plates and most of the rest the CS gate tracks, which
+ran the whole length of the interdigitated rows) and 40 fF between M1's and
+M2's drain and source strips.
+
+The redraw moved the CS units to the middle of their rows, still in common
+centroid with the CG units around them, fed the CG gates on the drain side
+and the CS gates on the source side, used 30 um plates for C0 and C4,
+shortened the strip contacts and put TopMetal2 over the rfin plates and a
+single spine over C3, C4 and C0. The extracted rfin capacitance is now
+0.73 pF and S11 is -10.8 dB or better at every locked corner. About 23 fF
+of the cut comes from TopMetal2 covering the top-plate edges, which Magic's
+model otherwise counts as fringing to the substrate through the gaps in
+the Metal5 below them.
