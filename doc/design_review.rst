@@ -266,3 +266,157 @@ full gate sweep, so there is no second state at power-up. A 3-sigma offset
 of the M1 replica moves the imbalance by 0.18 dB and S11 by 0.09 dB. RF on
 the tracking taps is 2 % of the rfin swing, as the RT and CT divider
 predicts.
+
+4. Review of the first circuit
+==============================
+
+The landed first circuit was reviewed by reading its schematics, benches
+and documents and by running short benches, and its figures were
+cross-checked by independent methods. The findings follow the project's
+numbering and are kept in the next table with the fix taken and the run
+that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix taken
+     - Covered by
+   * - 25
+     - critical
+     - Blocker imbalance 1.10 dB at ff, 1.26 V, -40 C, wcs passives, with
+       M1's VDS at 0.087 V at the blocker's peaks, and the replica feeds
+       MP1 and MN1 out of saturation at ss_cold.
+     - The blocker bench prints VDS minus VDSAT of M1, M2, MP1 and MN1 from
+       the devices' own vdss. The small-signal balance was re-centred
+       (CS current against CG current), RD was lowered 20 % and RS with
+       its replica drop 10 %, and MP1 got its own wide mirror. The
+       crossing reads 0.83 dB on the schematic. M1's margin and the feeds
+       stay a few tens of mV short at hot corners (design note, section 7),
+       and that budget stays open in the pending list.
+     - blocker row at every corner and at every crossing (``make
+       crossings``); margins printed by the blocker bench
+   * - 26
+     - critical
+     - Noise figure 5.53 dB at ss, 1.14 V, 105 C, bcs passives, and only
+       0.14 dB left at ss_hot for the layout.
+     - A capacitive divider (Csh with C5) on the CS output with the CS
+       current raised to restore balance, C1 and C2 at 8 pF, 1/60 replicas
+       (design note, sections 6 and 7, with the trade table and three
+       recorded attempts in failure note 1.7).
+     - nf row at every corner and crossing; nf_rg row with the drawn gate
+       resistance
+   * - 27
+     - major
+     - vdd reaches the output 5.5 dB below the signal at 1 GHz.
+     - The local MIM decap that was asked for was drawn and measured: it
+       resonates with any series inductance of the supply pin inside the
+       band and raised the supply gain by up to 16 dB, so it was taken out
+       (failure note 1.11). CG2 now decouples vg2 to vss, which gains about
+       1 dB. A supply bench prints the rejection with and without a 1 nH,
+       0.5 ohm pin model.
+     - supply bench at every corner; project rows psr_0g4, psr_1g,
+       psr_2g5 at -4 dB
+   * - 28
+     - major
+     - Magic extracts capacitance only, so the extracted noise figure has
+       no gate or rfin route resistance; rfmode=1 models another layout.
+     - The layout script works out each gate's resistance from its drawn
+       geometry into a gate file, and the noise_rg bench puts it as
+       explicit resistors on every extracted unit. The rfin and s2 route
+       resistances are worked out in the script's header. The rfmode=1
+       figures are recorded in the design note, section 8.
+     - nf_rg row at every corner
+   * - 29
+     - minor
+     - The CS-output IIP2 was read where the IM2 slope is 1.9, before the
+       servo had settled.
+     - Tones at -30 and -25 dBm, two windows at 340 and 500 ns, and the
+       measurement fails when a slope is more than 0.1 off or the windows
+       differ by more than 0.05 dB.
+     - twotone bench and its tests; iip2_cs row
+   * - 30
+     - minor
+     - outp carries two bottom plates and outn one, hidden by equal
+       estimates.
+     - Top plates of C1, C2 and C5 on the outputs, bottom plates on d1, d2
+       and csd, and a TopMetal2 dummy on outn: 33.4 and 33.3 fF to ground
+       extracted.
+     - ac bench on the extracted core (imbalance at 0.4, 1 and 2.5 GHz)
+   * - 31
+     - minor
+     - The source tracking multiplies a rail offset between RS1 or RS2 and
+       its replica by 2.1 to 2.5.
+     - RS1's vss end and RS2's vdd end run on their own wires to the pins.
+     - the drawing and its LVS; no bench injects a rail offset
+
+5. Review of the corner-closing change
+======================================
+
+The divider, the new bias and the dropped decap changed the architecture,
+so the change was reviewed again against the specification and the plan by
+calculation and by 40 simulations of the changed schematic netlists. The
+findings and what was done are kept in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix taken
+     - Covered by
+   * - 32
+     - major
+     - M1's VDS minus VDSAT under the blocker still -80 mV at tt, 1.14 V,
+       105 C, wcs: an 8 % raise of the replica feeds took back most of the
+       lower RD.
+     - The feed raise was dropped, and RS1, RS2 and their replica drop were
+       lowered 10 %. The margin is now -59 mV there (schematic), at
+       0.05 dB of noise figure. The budget stays open with that figure.
+     - blocker bench margins at every corner and crossing
+   * - 33
+     - major
+     - MP1 and MN1 still leave saturation under the blocker (-23 mV and
+       -9 mV at ss_cold).
+     - The lower replica drop lowers vg1 and raises vg2. The margins are
+       -6 mV and +1 mV at ss_cold and -4 mV and -15 mV at ss_hot on the
+       drawn core. The budget stays open with these figures.
+     - blocker bench margins
+   * - 34
+     - major
+     - The divider tilts the balance across the band (1.04 dB at 2.5 GHz
+       at ss_lv_hot_bcs, 9 to 10 degrees of phase error), and the 1 GHz
+       balance leans towards outp.
+     - The CS current was raised 5 % to re-centre the 1 GHz balance
+       (+0.20 dB at tt on the drawn core). A flatter divider cut the tilt
+       to 0.1 dB but cost 1 dB of CS-output IIP2 and was not kept. The ac
+       bench prints the imbalance at 0.4, 1 and 2.5 GHz and the phase
+       error over the band.
+     - ac bench at every corner and crossing
+   * - 35
+     - major
+     - The supply budget (local MIM decoupling) is left open. A damped
+       decap of 200 pF with 2.2 ohm in series would give -15 dB at 1 GHz.
+     - Recorded as a budget moved: 200 pF of MIM is about 130,000 um2,
+       more than the whole core, and the rejection is held by the psr rows
+       with the figures of the design note, section 9.4.
+     - supply bench, psr rows
+   * - 36
+     - minor
+     - MN1 and MN3B were single 3.05 um fingers against MN0's 4 um
+       fingers, so the M2 replica feed fell where the M1 feed rose.
+     - Every NMOS mirror device now has 1 um fingers at L = 1 um, with its
+       ratio set by finger count.
+     - replica_bias schematic; M1 and M2 currents in the design note,
+       section 2
+   * - 37
+     - minor
+     - Budgets moved without a record (RD, CG current, RS drop, replica
+       current).
+     - Recorded in the design note, section 10.
+     - design note
