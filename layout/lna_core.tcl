@@ -47,6 +47,19 @@
 #   Metal3 and Metal4 bus with its Via3           0.24
 #   Metal2 strips, 3 Via2 and 3 Via1 cuts each    0.26
 #   Total                                         1.79
+#
+# The rfin paths are worked out in the same way, each on its own, as a
+# grid solution over every metal and via cut drawn between the pin and
+# M1's 30 source strips (at their Via1) or the plates' TopMetal1, with
+# the current entering evenly over the pin and leaving evenly over the
+# strips or plates (Vmim has no resistance in the extraction tech):
+#
+#   Path from the rfin pin                        ohm
+#   M1's sources                                  1.24
+#   C0's top plates                               1.25
+#   C3's top plates                               1.13
+#   C4's top plates                               1.18
+#   Sum                                           4.80
 
 
 # ======================================================================
