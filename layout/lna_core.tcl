@@ -55,11 +55,11 @@
 # strips or plates (Vmim has no resistance in the extraction tech):
 #
 #   Path from the rfin pin                        ohm
-#   M1's sources                                  1.24
-#   C0's top plates                               1.25
-#   C3's top plates                               1.13
-#   C4's top plates                               1.18
-#   Sum                                           4.80
+#   M1's sources                                  0.60
+#   C0's top plates                               0.09
+#   C3's top plates                               0.07
+#   C4's top plates                               0.08
+#   Sum                                           0.83
 
 
 # ======================================================================
@@ -115,18 +115,19 @@ set gate_track_h    1.5
 set cs_track_h      1.5
 set drain_bus_h     1.5
 set csd_bus_h       1.5
-set rfin_bus_h      2.5
+set rfin_bus_h      4.0
 set s2_bus_h        1.5
 set rail_bus_h      1.2
 set lane_l          7.5
 set lane_r          13.0
 set feed_w          3.0
-set foot_w          3.0
+set foot_w          4.7   ;# two columns of TopVia2
 set strap_len       3.6
 set tab_len         3.0
 set arm_h           4.5
 set block_gap       4.0
 set rfin_gap        8.0   ;# C0 to the vdd bridge
+set rfin_spine_w    26.0  ;# TopMetal2 over 30 um needs slots (Slt.c)
 
 # outn carries TopMetal2 dummy straps of this length below its plates,
 # against the twelve more plate tops on outp (sized on the extracted
@@ -516,7 +517,10 @@ set foot_x0  [expr {$lane_x0 + 1.0}]
 set foot_x1  [expr {$foot_x0 + $foot_w}]
 set g3_x1     [expr {[lindex [unit_span $nrow B] 1] + 1.0}]
 set r4_x      [expr {$rfin_gap / 2.0 + 15.0}]
+set rfin_x1   [expr {[lindex [unit_span $nrow A] 1] + 0.25}]
 
+# The rfin bus stops at M1's last strip, and the vss rail keeps an extra
+# 1 um from it, to hold down rfin's capacitance to ground.
 foreach {row cy side_tracks} [list \
         $nrow $nrow_y [list 1 [list \
             [list vg1 $gate_track_h [dict get $nrow x0] [expr {$strap_r + 0.6}] 4] \
@@ -524,8 +528,8 @@ foreach {row cy side_tracks} [list \
             [list csd $csd_bus_h [dict get $prow x0] [dict get $prow x1] 3 "" 1]] \
           -1 [list \
             [list g3  $cs_track_h [expr {$lane_x0 + 0.2}] $g3_x1 4] \
-            [list rfin $rfin_bus_h [expr {$lane_x0 - 0.5}] [dict get $nrow x1] 4] \
-            [list vss $rail_bus_h [dict get $nrow x0] [expr {$lane_x1 - 1.0}] 3]]] \
+            [list rfin $rfin_bus_h [expr {$lane_x0 - 0.5}] $rfin_x1 4] \
+            [list vss $rail_bus_h [dict get $nrow x0] [expr {$lane_x1 - 1.0}] 3 1.0]]] \
         $prow $prow_y [list -1 [list \
             [list vg2 $gate_track_h [dict get $prow x0] [expr {$strap_r + 0.6}] 4] \
             [list d2  $drain_bus_h [dict get $prow x0] [expr {$res_r + 5.5}] 3] \
@@ -889,9 +893,19 @@ foreach row_y [lrange $out_rows 0 end-1] {
 # to TopMetal2 on C3's strap.  A TopMetal2 spine over the right column
 # of C3 and C4 joins the straps of C3, C4 and C0, so that no rfin metal
 # runs over bare field further than the gaps between the blocks.
+#
+# The foot spans the strap's height in the lane, with TopMetal1 and
+# TopVia2 under all of the strap and Metal4 to TopMetal1 from its lower
+# edge up to the bus.  A foot the size of the pin would hold a single
+# TopVia2 cut (1.1 ohm).  The spine is nearly a plate wide and also
+# covers the TopMetal1 edges of its column.
 lassign [dict get $c0 box] c0_x0 c0_y0 c0_x1 c0_y1
+set spine_y0 [expr {[lindex [plate_rows $c3] 0] - [wide_strap $c3] / 2.0}]
+set spine_y1 [expr {[lindex [plate_rows $c0] end] + [wide_strap $c0] / 2.0}]
+set foot_y1  [expr {[lindex [plate_rows $c3] 0] + [wide_strap $c3] / 2.0}]
 stack $foot_x0 $rfin_y0 $foot_x1 $rfin_y1 3 4
-stack $foot_x0 [expr {$rfin_y0 - 0.5}] $foot_x1 [expr {$rfin_y1 + 0.2}] 4 7
+stack $foot_x0 $spine_y0 $foot_x1 [expr {$rfin_y1 + 0.2}] 4 6
+stack $foot_x0 $spine_y0 $foot_x1 $foot_y1 6 7
 foreach row_y [plate_rows $c0] {
     strap_plates $c0 $row_y [expr {$c0_x0 + 0.8}] [expr {$c0_x1 - 0.8}] [wide_strap $c0]
 }
@@ -903,11 +917,9 @@ foreach plates [list $c3 $c4] {
     }
 }
 set spine_x [lindex [lsort -real -index 0 [dict get $c4 centres]] end 0]
-set spine_y0 [expr {[lindex [plate_rows $c3] 0] - [wide_strap $c3] / 2.0}]
-set spine_y1 [expr {[lindex [plate_rows $c0] end] + [wide_strap $c0] / 2.0}]
 foreach plates [list $c3 $c4 $c0] {
-    spine_plates $plates [expr {$spine_x - $feed_w / 2.0}] [expr {$spine_x + $feed_w / 2.0}] \
-        $spine_y0 $spine_y1
+    spine_plates $plates [expr {$spine_x - $rfin_spine_w / 2.0}] \
+        [expr {$spine_x + $rfin_spine_w / 2.0}] $spine_y0 $spine_y1
 }
 
 # ----------------------------------------------------------------------
