@@ -167,9 +167,11 @@ Three attempts were recorded.
 
 The margin and the hot noise figure pull against each other at the same
 corners (hot, 1.14 V), and the margin barely moves the blocker imbalance
-(note 1.8). RD 20 % lower was kept. The worst margin of the final design
-is -80 mV for M1 at tt_lv_hot_wcs (schematic, blocker bench), and the
-budget stays open in the pending list with that figure.
+(note 1.8). RD 20 % lower was kept. A later 8 % raise of the replica feeds
+took most of the gain back (-80 mV), so it was dropped, and RS1, RS2 and
+their replica drop were lowered 10 % instead. The worst margin of the final
+design is -60 mV for M1 at tt_lv_hot_wcs (extracted core, make crossings),
+and the budget stays open in the pending list with that figure.
 
 1.10 CS-output IIP2 under 16 dBm at a cold crossing
 ---------------------------------------------------
@@ -177,12 +179,20 @@ budget stays open in the pending list with that figure.
 Read at levels where the slopes hold (-30 and -25 dBm, settled), the
 CS-output IIP2 of the first circuit was +15.65 dBm at ss, 1.14 V, -40 C with
 bcs passives against the project's +16 dBm, and the final design reads
-+15.80 dBm there. A sweep of M4 from 20 to 28 fingers at the same CS
-current gave +15.68, +15.86, +15.80, +15.56 and +15.18 dBm at that
-crossing, so the N/P ratio cannot reach it. At the optimum the product is
-set by the second-order content of the rfin voltage, which the CG input
-makes. M4 stays at 24 fingers, the locked corners read +16.35 dBm or more,
-and the crossing is listed as pending with its best figure.
++15.84 dBm there on the extracted core. Three attempts were recorded.
+
+1. M4 from 20 to 28 fingers at the same CS current: +15.68, +15.86,
+   +15.80, +15.56 and +15.18 dBm at that crossing, so the N/P ratio cannot
+   reach it.
+2. A flatter CS output divider (C5 2.4 pF, Csh 0.36 pF): 1 dB lower at
+   every corner, because the steeper divider attenuates the 2.1 GHz
+   product more than the 1 GHz fundamental.
+3. The CS current 5 % higher: no change (+15.78 dBm).
+
+At the optimum the product is set by the second-order content of the rfin
+voltage, which the CG input makes. M4 stays at 24 fingers, the locked
+corners read +16.39 dBm or more, and the crossing is listed as pending with
+its best figure.
 
 1.11 Local decoupling resonating in the band
 --------------------------------------------
@@ -218,8 +228,11 @@ M1R feed, 5.7 um at L = 1 um from the shared PMOS mirror) lost saturation
 runs near weak inversion, which gave +12 mV at ss_cold. With the replica
 feeds later raised 8 % the margin is -23 mV at ss_cold and -32 mV at
 ss_hot, and MN1 reads -34 mV at ss_hot. Widening the whole NMOS mirror four
-times moved the CG current by 6 to 8 % and was not kept. The budget stays
-open in the pending list with these figures.
+times moved the CG current by 6 to 8 % and was not kept. Dropping the feed
+raise, setting the NMOS mirror ratios by 1 um fingers and lowering the
+replica drop 10 % left MP1 at -6 mV at ss_cold and MN1 at -15 mV at ss_hot
+on the extracted core, and every crossing positive. The budget stays open
+in the pending list with these figures.
 
 1.13 Input capacitance of the first drawing
 -------------------------------------------
@@ -244,3 +257,18 @@ single spine over C3, C4 and C0. The extracted rfin capacitance is now
 of the cut comes from TopMetal2 covering the top-plate edges, which Magic's
 model otherwise counts as fringing to the substrate through the gaps in
 the Metal5 below them.
+
+1.14 rfin route resistance of the drawing
+-----------------------------------------
+
+Worked out from the drawn geometry (a sheet-resistance grid of every metal
+on the rfin net with the via cuts of Magic's extraction tech, current
+spread over M1's source strips or over the plates), the first redraw
+measured 4.80 ohm summed over the paths from the pin to M1's sources, C0,
+C3 and C4, against the review's 0.5 ohm. The pin had a single TopVia2 cut
+and the TopMetal2 spine was 3 um wide. A 4.7 um pin foot with 22 TopVia2
+cuts, a 26 um spine and a 4 um rfin bus brought it to 0.83 ohm summed,
+0.60 ohm of it on the path to M1's sources, with the rfin capacitance
+unchanged at 0.73 pF. M1's strips and their vias hold 0.19 ohm, and each
+further micrometre of bus costs about 2 fF at rfin, so the rest was not
+pursued and the item stays in the pending list with its figure.
