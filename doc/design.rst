@@ -290,7 +290,9 @@ Matching                   M1 with M3 in one NMOS row and M2 with M4 in one
                            ends, ties beside every CS unit in a tie ring
 rfin                       TopMetal2 spine over C3, C4 and C0, Metal3 and
                            Metal4 bus along M1's sources, RT1 tapped on that
-                           bus; route resistance in the script's header
+                           bus; 0.60 ohm from the pin to M1's sources and
+                           0.07 to 0.09 ohm to the plates (0.83 ohm summed,
+                           against 0.5 ohm, failure note 1.14)
 s2                         C0's bottom plates beside M2, 1.79 ohm from the
                            plates to M2's sources (script header)
 Kelvin returns             RS1's vss end on its own Metal4 to the vss pin,

@@ -327,7 +327,9 @@ that covers each.
      - The layout script works out each gate's resistance from its drawn
        geometry into a gate file, and the noise_rg bench puts it as
        explicit resistors on every extracted unit. The rfin and s2 route
-       resistances are worked out in the script's header. The rfmode=1
+       resistances are worked out from the drawn geometry: the rfin route
+       is 0.83 ohm summed over its four paths (0.60 ohm to M1's sources),
+       above the 0.5 ohm asked, and stays in the pending list. The rfmode=1
        figures are recorded in the design note, section 8.
      - nf_rg row at every corner
    * - 29
