@@ -254,12 +254,17 @@ the fast, wcs corners sit near balance and the others lean towards
 ``outp``, the side that the blocker pulls away from. The noise figure gained
 from the divider was then partly spent on headroom.
 
-The plan's budget asks that each CG device keep its VDS above its VDSAT at
+The budget for the layout asked for a noise figure of at most 5.4 dB on the
+schematic at every locked corner before drawing. The schematic reads
+5.11 dB at ss_hot, the extracted core 5.16 dB, and 5.24 dB with the drawn
+gate resistance added.
+
+The plan's budget also asks that each CG device keep its VDS above its VDSAT at
 the blocker's peaks at every corner and crossing, and that the replica feeds
 stay in saturation. The blocker bench prints both margins from the devices'
 own vdss. Three attempts (failure notes 1.9 and 1.12) raised M1's worst
-margin from -98 mV to -59 mV (tt, 1.14 V, 105 C, wcs), at 0.1 dB of noise
-figure, and the imbalance barely followed it. The budget stays open with
+margin from -98 mV to -60 mV (tt, 1.14 V, 105 C, wcs, extracted core), at
+0.1 dB of noise figure, and the imbalance barely followed it. The budget stays open with
 its figures in the pending list, and every corner and crossing meets the
 blocker row.
 
@@ -365,9 +370,11 @@ schematics).
 9.3 Mismatch
 ------------
 
-The 30-seed mismatch run at tt on the extracted core gives an imbalance at
-1 GHz of at most 0.570 dB (limit 1 dB for every sample), around the
-nominal +0.20 dB.
+The row holds the 30-seed run at tt, whose worst sample is given with the
+other rows above and in the README. ``make locked`` runs the same 30 seeds
+at every locked corner, and the worst sample over them is 0.95 dB at
+ss_cold on the extracted core, where the nominal balance leans 0.49 dB
+towards ``outp``.
 
 9.4 Supply rejection
 --------------------
@@ -396,7 +403,7 @@ RS1 = RS2, RD1 = RD2       0.8 to 1      RS 820, RD 670 ohm    headroom under th
 Capacitance at rfin        0.65 pF       0.72 to 0.75 pF       drawn core, S11 still -10.8 dB or
                                          extracted             better
 Blocker path moves         0.5 dB        0.31 to 0.82 dB       section 4, row met
-CG drain headroom          VDS > VDSAT   M1 -59 mV worst       section 7, failure note 1.9
+CG drain headroom          VDS > VDSAT   M1 -60 mV worst       section 7, failure note 1.9
 Replica feeds              saturated     MP1, MN1 to -15 mV    failure note 1.12
 Local supply decoupling    MIM in core   none                  resonates with the pin in the band
                                                                (failure note 1.11)
@@ -404,7 +411,6 @@ replica_bias current       0.8 mA        0.81 mA               CS copy raised wi
 CG copy scale              1/10          1/60                  larger RS1R lets RT stay large for
                                                                noise
 Servo loop gain            25 to 30 dB   20.4 to 29.4 dB       ff_hot is lowest, csd error 15 mV
-NF before drawing          5.4 dB        5.16 dB ss_hot        met, 5.24 dB with gate resistance
 =========================  ============  ====================  ======================================
 
 11. Bench run time
