@@ -263,6 +263,19 @@ def gate_resistors(units, gates):
     return resistors
 
 
+def _inside_cell(lines, cell):
+    """For each logical line, whether it lies inside the cell's .subckt."""
+    flags, inside = [], False
+    for _, line, _ in lines:
+        words = line.lower().split()
+        if words and words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = True
+        elif words and words[0] == ".ends":
+            inside = False
+        flags.append(inside)
+    return flags
+
+
 def with_gate_resistors(path, resistors, cell=CORE):
     """Netlist text with each unit's gate fed through its own resistor."""
     path = Path(path)
@@ -270,24 +283,17 @@ def with_gate_resistors(path, resistors, cell=CORE):
     by_name = {unit.name: (unit, ohms) for unit, ohms in resistors}
     lines = logical_lines(text)
 
-    # every word of the cell, to keep the new nets apart from its own
-    taken, inside = set(), False
-    for _, line, _ in lines:
-        words = line.lower().split()
-        if words and words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
-            inside = True
-        elif words and words[0] == ".ends":
-            inside = False
-        if inside:
-            taken.update(words)
+    flags = _inside_cell(lines, cell)
 
-    output, inside, placed = [], False, set()
-    for number, line, physical in lines:
+    # every word of the cell, to keep the new nets apart from its own
+    taken = set()
+    for (_, line, _), inside in zip(lines, flags):
+        if inside:
+            taken.update(line.lower().split())
+
+    output, placed = [], set()
+    for (number, line, physical), inside in zip(lines, flags):
         words = line.lower().split()
-        if words and words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
-            inside = True
-        elif words and words[0] == ".ends":
-            inside = False
         name = words[0] if words else ""
         if not (inside and name in by_name):
             output += physical

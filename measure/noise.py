@@ -48,28 +48,30 @@ def referred_density(contributions, output_density, input_density, unit):
     The gain to the output is output_density / input_density, as between
     ngspice's onoise and inoise of one noise analysis. Returns V^2/Hz.
     """
-    output = _power_density(output_density, unit, "output noise density")
+    output, total = _output_and_parts(contributions, output_density, unit,
+                                      "the gain is undefined")
     referred = _power_density(input_density, unit, "input noise density")
-    if np.any(output == 0):
-        raise ValueError("output noise density is zero, the gain is undefined")
-    parts = [_power_density(part, unit, "noise contribution") for part in contributions]
-    if not parts:
-        raise ValueError("no noise contributions given")
-    total = np.sum(parts, axis=0)
     result = total * referred / output
     return float(result) if np.ndim(result) == 0 else result
 
 
 def share(contributions, output_density, unit):
     """Fraction of the output noise power made by some contributions."""
+    output, total = _output_and_parts(contributions, output_density, unit,
+                                      "no share can be taken")
+    result = total / output
+    return float(result) if np.ndim(result) == 0 else result
+
+
+def _output_and_parts(contributions, output_density, unit, zero_reason):
+    """Output noise power density and the summed power of the contributions."""
     output = _power_density(output_density, unit, "output noise density")
     if np.any(output == 0):
-        raise ValueError("output noise density is zero, no share can be taken")
+        raise ValueError(f"output noise density is zero, {zero_reason}")
     parts = [_power_density(part, unit, "noise contribution") for part in contributions]
     if not parts:
         raise ValueError("no noise contributions given")
-    result = np.sum(parts, axis=0) / output
-    return float(result) if np.ndim(result) == 0 else result
+    return output, np.sum(parts, axis=0)
 
 
 def cancellation_db(single_density, differential_density):
