@@ -15,75 +15,94 @@ pairs run in class AB, which keeps the outputs balanced under a strong blocker.
 ## 1. Block diagram
 
 The top level `kosbal` instantiates three leaf cells, drawn as xschem
-schematics.
+schematics. `lna_core` is also drawn in layout, and every sign-off bench
+simulates its extracted netlist.
 
 ```
                  +------------------------------------------+
-   rfin -------->| lna_core                                 |----> outp
+   rfin -------->| lna_core (drawn)                         |----> outp
    (50 ohm)      |  M1/M2 common gate, RS1 RS2 RD1 RD2, C0  |
-                 |  M3/M4 common source, C3 C4 R3 R4, C5    |----> outn
+                 |  M3/M4 common source, C3 C4 R3 R4,       |----> outn
+                 |  C5 with Csh as the CS output divider    |
                  +---^-----^-----^-----^-----------^--------+
                   vg1|  vg2|  vb3|  s1r|s2r     vb4|    |csd
                  +---+-----+-----+-----+--+   +----+----v---+
    iref -------->| replica_bias           |-->| servo_ota   |
-   (20 uA)       | 1/30 CG copies, M3 and |   | holds csd   |
+   (20 uA)       | 1/60 CG copies, M3 and |   | holds csd   |
                  | M4 copies, OTA tail    |   | at vdd / 2  |
                  +------------------------+   +-------------+
 ```
 
 ## 2. Results
 
-Every figure below is from the schematic view (xschem netlists with estimated
-wire loads, no layout drawn yet), made by `signoff run signoff/kosbal.toml`
-when `.ci/run` ran on a clean clone on 2026-12-23. The netlists and
-testbenches have not changed since. The table gives the worst corner of each
-row, and the run's verdict was `SIGNOFF OPEN`, with model_gain the one open
-item.
+The figures below were made by `signoff run signoff/kosbal.toml` when
+`.ci/run` ran on a clean clone on 2026-12-23 (commit 7331439). The view
+"extracted" is the drawn `lna_core` from its extraction with the bias cells
+as schematics, and "transistors" marks the rows that the specification
+states for the whole circuit. Note that signoff itself prints "on the
+schematic" for every row of that run, because the bias cells stay
+schematics (pending row `view_label`). The table gives the worst corner of
+each row, and the run's verdict was `SIGNOFF OPEN`, with model_gain the one
+open item.
 
 | Row | Figure | Limit | Worst corner | View |
 |---|---|---|---|---|
-| band | 0.38 dB deviation over 0.4 to 2.5 GHz | at most 1.0 dB | ss_hot | schematic |
-| s11 | -10.63 dB | at most -9 dB | ss_hot | schematic |
-| nf | 5.36 dB at 1 GHz | at most 5.5 dB | ss_hot | schematic |
-| nf_stretch | 4.55 dB (missed) | at most 4.0 dB, tt | tt | schematic |
-| blocker_imbalance | 0.68 dB | at most 1.0 dB | ss_cold | schematic |
-| iip3 | +5.76 dBm | at least -5 dBm | ss_cold | schematic |
-| iip3_stretch | +6.98 dBm | at least +4 dBm, tt | tt | schematic |
-| iip2_cs (project row) | +16.50 dBm | at least +16 dBm | ff_cold | schematic |
-| servo_pm | 72.6 deg | at least 60 deg | ss_cold | schematic |
-| power | 3.27 mW | at most 8.5 mW, tt | tt | transistors (schematic) |
-| function_tt | 4.03 dB | at least 3.0 dB, tt | tt | transistors (schematic) |
-| function | 3.28 dB | at least 3.0 dB | ss_hot | transistors (schematic) |
-| startup | 22.8 mV | at most 50 mV | ff_hot | transistors (schematic) |
-| balance_mismatch | 0.373 dB, 30 seeds | at most 1.0 dB | tt | schematic |
+| band | 0.66 dB deviation over 0.4 to 2.5 GHz | at most 1.0 dB | ss_hot | extracted |
+| s11 | -10.82 dB | at most -9 dB | ss_hot | extracted |
+| nf | 5.16 dB at 1 GHz | at most 5.5 dB | ss_hot | extracted |
+| nf_stretch | 4.35 dB (missed) | at most 4.0 dB, tt | tt | extracted |
+| nf_rg (project row) | 5.24 dB, drawn gate resistance added | at most 5.5 dB | ss_hot | extracted |
+| blocker_imbalance | 0.53 dB | at most 1.0 dB | ff_cold | extracted |
+| iip3 | +6.09 dBm | at least -5 dBm | ss_cold | extracted |
+| iip3_stretch | +7.21 dBm | at least +4 dBm, tt | tt | extracted |
+| iip2_cs (project row) | +16.39 dBm | at least +16 dBm | ff_cold | extracted |
+| servo_pm | 73.2 deg | at least 60 deg | ss_cold | extracted |
+| power | 4.13 mW | at most 8.5 mW, tt | tt | transistors, extracted |
+| function_tt | 4.10 dB | at least 3.0 dB, tt | tt | transistors, extracted |
+| function | 3.34 dB | at least 3.0 dB | ss_hot | transistors, extracted |
+| startup | 15.4 mV | at most 50 mV | ff_hot | transistors, extracted |
+| balance_mismatch | 0.587 dB, 30 seeds | at most 1.0 dB | tt | extracted |
+| psr_0g4, psr_1g, psr_2g5 (project rows) | -5.70, -5.57, -4.98 dB | at most -4 dB | ff_cold | extracted |
 | model_gain | not built | at most 0.5 dB | | model |
 
-The rows that the specification states on an extracted layout (band, s11, nf)
-are judged on the schematic until `lna_core` is drawn. Every figure at every
-corner is in the *KOSBAL Design Note*, section 6, with the sizing runs and
-the budgets that moved in sections 3 to 7. What is not met or not built yet
-is listed in `signoff/pending`, which CI prints.
+Every row at every locked corner, on the schematic and on the extracted
+core side by side, and every row at the eight crossing corners of the
+verification plan (`make crossings`, extracted core) are in the *KOSBAL
+Design Note*, section 9, with the runs named there. At the crossings every
+row of the specification is met; the project's iip2_cs reads +15.84 dBm at
+ss, 1.14 V, -40 C with bcs passives and stays pending. The drawn core alone
+is signed off by `signoff run signoff/lna_core.toml` (kind analog: the kit's
+KLayout DRC, LVS by Magic and netgen, extraction, and its input conductance
+at 1 GHz), whose verdict in the same run was `SIGNOFF PASS`, with an area of
+77,946 um2. What is not met or not built yet is listed in
+`signoff/pending`, which CI prints.
 
 ## 3. Commands
 
-The two commands are the following.
+The commands are the following.
 
 | Command | What it does |
 |---|---|
-| `make` | writes the leaf netlists from the schematics, runs every bench at tt and prints the results table |
-| `make check` | builds the netlists, runs the Python tests, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending` |
+| `make` | writes the leaf netlists, draws the core, runs every bench at tt and prints the results table |
+| `make layout` | draws `lna_core` with Magic into `build/layout/` and fails on any Magic DRC error |
+| `make check` | builds the netlists and the layout, runs the Python tests, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending` |
+| `make crossings` | every bench at the eight crossing corners of `crossings/kosbal.toml`, outside CI; writes `doc/crossings.rst` (`VIEW=schematic` for the schematic) |
+| `make locked` | every bench at the locked corners on the schematic and the extracted core; writes `doc/locked.rst` |
+| `make layout-png` | renders `doc/lna_core_layout.png` from the built GDS |
 
 `make check` is the test command, and `.ci/run` installs what it needs and
 calls it. It passes with an empty `HOME`.
 
 ## 4. Required tools
 
-The flow needs ngspice 45, xschem, Python 3 with NumPy and pytest, GNU make
-and the IHP SG13G2 kit under `PDK_ROOT`. The sign-off tool `signoff` must be
-installed on the machine. It is the project's sign-off and judges every row
-of the specification. Only a run whose last line is `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that every failing item is on the pending list,
-which is not a sign-off.
+The flow needs ngspice 45, xschem, Magic, KLayout with its Python module in
+`$PYTHON_EXE`, Python 3 with NumPy and pytest, GNU make and the IHP SG13G2
+kit under `PDK_ROOT`. The sign-off tool `signoff` must be installed on the
+machine. It is the project's sign-off and judges every row of the
+specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failing item is on the pending list, which
+is not a sign-off. The IP contains no logic, so there is no logic bench and
+no OpenROAD flow.
 
 ## 5. Contents
 
@@ -92,10 +111,12 @@ The repository holds the following.
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf schematics `lna_core`, `replica_bias`, `servo_ota`, and the netlisting rules |
+| `layout/` | the Magic script of `lna_core`, the GDS completion for LVS, the picture generator and their make rules |
 | `spice/kosbal.spice` | hand-written top level |
-| `benches/` | ngspice testbenches, one per bench of the specification |
-| `measure/` | Python measurements (phasors, imbalance, noise figure, intercepts) |
+| `benches/` | ngspice testbenches and bench templates, one per bench of the specification and the project |
+| `measure/` | Python measurements (phasors, imbalance, noise figure, intercepts) and the bench runner that finds the drawn units by their nets |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
 | `char/` | CG device characterisation decks (`tclsh char/run.tcl OUTDIR`) |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design note, characterisation, design review and failure notes |
+| `signoff/` | sign-off configurations of KOSBAL and of the drawn core, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing corners, run outside CI |
+| `doc/` | design note with its generated corner tables, characterisation, design review, failure notes and the layout picture |
