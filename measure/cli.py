@@ -33,6 +33,7 @@ SCALE_FACTORS = {
     "p":   1e-12,
     "f":   1e-15,
 }
+UNIT_BLOCK = re.compile(r"^\*@units\s", re.MULTILINE)
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)")
 
 
@@ -188,7 +189,10 @@ def run_sim(args):
     folder = Path(args.dir or _environment("SIGNOFF_DIR"))
     netlist = Path(args.netlist or _environment("SIGNOFF_NETLIST"))
     header = Path(args.header or _environment("SIGNOFF_HEADER"))
-    units = find_units(netlist)
+
+    # A template without unit blocks takes any netlist, the model's too.
+    needs_units = args.gates or UNIT_BLOCK.search(_read(args.template))
+    units = find_units(netlist) if needs_units else {}
 
     # gate resistors
     if args.gates:
@@ -211,6 +215,13 @@ def _environment(name):
     if not value:
         raise ValueError(f"{name} is not set; give the file or folder as an option")
     return value
+
+
+def _read(name):
+    try:
+        return Path(name).read_text()
+    except FileNotFoundError:
+        raise ValueError(f"{name}: file not found") from None
 
 
 def _path(args, name):

@@ -238,6 +238,21 @@ def test_sim_without_the_units_fails(ngspice_folder, capsys):
     assert not (ngspice_folder / "gate.log").exists()
 
 
+def test_sim_without_unit_blocks_takes_any_netlist(ngspice_folder, capsys):
+    (ngspice_folder / "top.spice").write_text("* no core here\nRtop a 0 2k\n")
+    (ngspice_folder / "header.spice").write_text(".temp 27\n")
+    template = ngspice_folder / "plain.sp"
+    template.write_text("* plain bench\nIa 0 a dc 1m\n.control\nop\n"
+                        "let va_v = v(a)\nprint va_v\n.endc\n.end\n")
+
+    code = main(["sim", str(template), "--dir", str(ngspice_folder),
+                 "--netlist", str(ngspice_folder / "top.spice"),
+                 "--header", str(ngspice_folder / "header.spice")])
+
+    assert code == 0, capsys.readouterr().err
+    assert "va_v = 2" in capsys.readouterr().out
+
+
 def test_sim_needs_the_netlist(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
 
