@@ -4,7 +4,7 @@
 
 CONFIG   := signoff/kosbal.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := ac noise noise_rg servo power startup function blocker twotone balance supply
+BENCHES  := ac noise noise_rg servo power startup function blocker twotone balance supply model
 PYTHON   ?= python3
 
 # crossing corners, the ones that the crossing configuration adds
@@ -20,7 +20,7 @@ CROSSING_JOBS    ?= 3
 # VIEW=schematic simulates the schematics where a layout is listed too
 VIEW ?= configured
 
-.PHONY: all netlist layout results test signoff check crossings locked clean
+.PHONY: all netlist layout model results test signoff check crossings locked clean
 
 all: results
 
@@ -32,7 +32,7 @@ include layout/layout.mk
 # core once the configuration lists it.
 
 # typical corner, one bench after another
-results: netlist layout
+results: netlist layout model
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt > build/$$bench.tt.log 2>&1 \
 	        || { cat build/$$bench.tt.log; exit 1; }; \
@@ -46,9 +46,21 @@ results: netlist layout
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The corners of a run build the model at once, so each compiles to its
+# own name and renames the result into place.
+MODEL_OSDI := build/model/kosbal.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/kosbal.va
+	@mkdir -p $(@D)
+	openvaf $< -o $(@D)/kosbal.$$$$.osdi > $(@D)/openvaf.$$$$.log 2>&1 \
+	    || { cat $(@D)/openvaf.$$$$.log; rm -f $(@D)/openvaf.$$$$.log; exit 1; }; \
+	rm -f $(@D)/openvaf.$$$$.log; mv $(@D)/kosbal.$$$$.osdi $@
+
 # Every configuration is run whole, and the pending list is printed even
 # when a run fails, so that the log shows what was still open.
-signoff: netlist layout
+signoff: netlist layout model
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
@@ -61,7 +73,7 @@ check: netlist test signoff
 # Every bench at the crossing corners, outside CI. A missed row or a bench
 # that gave no figure is recorded in the table and does not stop the
 # target; only a run that left no values fails it.
-crossings: netlist layout
+crossings: netlist layout model
 	@mkdir -p build
 	signoff sim $(CROSSING_CONFIG) $(BENCHES) --corner $(CROSSING_CORNERS) \
 	    --samples 0 -j $(CROSSING_JOBS) --out $(CROSSING_OUT) \
@@ -74,7 +86,7 @@ crossings: netlist layout
 # core, side by side, for the design note
 LOCKED_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
-locked: netlist layout
+locked: netlist layout model
 	@mkdir -p build
 	signoff sim $(CONFIG) $(BENCHES) --corner $(LOCKED_CORNERS) -j $(CROSSING_JOBS) \
 	    --schematic --out build/locked/schematic > build/locked.log 2>&1 || true

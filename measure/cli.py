@@ -15,6 +15,8 @@ from .deck import run_ngspice, write_deck
 from .gain import differential_gain_db, move_db, window_delta_db
 from .imbalance import imbalance_db
 from .intercept import iip2, iip3, worst_intercept
+from .model import (bandpass, fit_admittance, fit_bandpass, norton, output_admittance,
+                    taylor_terms)
 from .netlist import find_units, gate_resistors, read_gates, with_gate_resistors
 from .noise import UNIT_AMPLITUDE, cancellation_db, noise_figure_db, referred_density, share
 from .phasor import level_db, phasors
@@ -109,6 +111,7 @@ def run_twotone(args):
         "iip3_n_dbm":      second["iip3_n"].intercept_dbm,
         "im3_slope":       second["iip3"].product_slope,
         "iip2_cs_dbm":     second["iip2_cs"].intercept_dbm,
+        "iip2_dbm":        second["iip2"].intercept_dbm,
         "im2_cs_slope":    second["iip2_cs"].product_slope,
         "im2_cs_dbc":      im2_cs_dbc,
         "window_delta_db": delta,
@@ -127,7 +130,7 @@ def _intercepts(waveforms, args, start, periods):
     tones = [f1, f2, 2 * f1 - f2, 2 * f2 - f1]
 
     # tone levels per file and output
-    levels = {"diff": [], "p": [], "n": [], "cs": []}
+    levels = {"diff": [], "p": [], "n": [], "cs": [], "sum": []}
     for time, current_p, current_n in waveforms:
         for name, current in (("diff", current_p - current_n), ("p", current_p),
                               ("n", current_n)):
@@ -135,6 +138,8 @@ def _intercepts(waveforms, args, start, periods):
             levels[name].append([level_db(value) for value in found])
         found = phasors(time, current_n, [f1, f1 + f2], start, periods, args.base)
         levels["cs"].append([level_db(value) for value in found])
+        found = phasors(time, current_p - current_n, [f1, f1 + f2], start, periods, args.base)
+        levels["sum"].append([level_db(value) for value in found])
 
     def column(name, index):
         return [row[index] for row in levels[name]]
@@ -149,6 +154,7 @@ def _intercepts(waveforms, args, start, periods):
         "iip3_p":  third_order("p"),
         "iip3_n":  third_order("n"),
         "iip2_cs": iip2(args.pin, column("cs", 0), column("cs", 1)),
+        "iip2":    iip2(args.pin, column("sum", 0), column("sum", 1)),
     }
     highest = levels["cs"][int(np.argmax(args.pin))]
     return intercepts, highest[1] - highest[0]
@@ -204,6 +210,177 @@ def run_sim(args):
     deck = folder / Path(args.template).name
     deck.write_text(write_deck(args.template, units, netlist, header))
     return dict(run_ngspice(deck, folder)), None
+
+
+def run_model(args):
+    folder = Path(args.dir or _environment("SIGNOFF_DIR"))
+    netlist = Path(args.netlist or _environment("SIGNOFF_NETLIST")).resolve()
+    header = Path(args.header or _environment("SIGNOFF_HEADER"))
+    osdi = Path(args.osdi).resolve()
+    if not osdi.is_file():
+        raise ValueError(f"{osdi}: file not found, make model compiles it")
+    top_level = Path(args.top).resolve()
+    if not top_level.is_file():
+        raise ValueError(f"{top_level}: file not found")
+
+    # transistors
+    transistors = folder / "transistors"
+    transistors.mkdir(exist_ok=True)
+    top = transistors / "top.spice"
+    top.write_text(f"* KOSBAL transistors\n.include {netlist}\n.include {top_level}\n")
+    measured = _bench(args.ac, top, header, transistors)
+    _bench(args.twotone, top, header, transistors)
+
+    # fit and model
+    parameters = fit_model(transistors, args, measured)
+    modelled = folder / "model"
+    modelled.mkdir(exist_ok=True)
+    card = modelled / "kosbal_model.spice"
+    card.write_text(model_card(parameters, osdi, os.environ.get("SIGNOFF_CORNER", "unknown")))
+    predicted = _bench(args.ac, card, header, modelled)
+    _bench(args.twotone, card, header, modelled)
+
+    # comparison
+    twotone = [_twotone_figures(args, where) for where in (transistors, modelled)]
+    gain, model_gain = (_figure(found, "gain_1g_db") for found in (measured, predicted))
+    return {
+        "gain_db":           gain,
+        "model_gain_db":     model_gain,
+        "gain_err_db":       abs(model_gain - gain),
+        "iip3_dbm":          twotone[0]["iip3_dbm"],
+        "model_iip3_dbm":    twotone[1]["iip3_dbm"],
+        "iip2_dbm":          twotone[0]["iip2_dbm"],
+        "model_iip2_dbm":    twotone[1]["iip2_dbm"],
+    }, None
+
+
+def fit_model(folder, args, printed):
+    """Model parameters from the transistors' ac and two-tone files."""
+    load = (args.rload, args.cload)
+
+    # output admittance of each output
+    outputs = []
+    for name, index in (("model_zout_p.txt", 0), ("model_zout_n.txt", 1)):
+        data = read_wrdata(folder / name, complex=True)
+        if len(data.vectors) != 2:
+            raise ValueError(f"{name}: expected 2 complex vectors (v_p, v_n)")
+        outputs.append(output_admittance(args.freq, _at(data, index, args.freq), *load))
+
+    # transfer and input admittance
+    data = read_wrdata(folder / "model_ac.txt", complex=True)
+    if len(data.vectors) != 4:
+        raise ValueError("model_ac.txt: expected 4 complex vectors (i_p, i_n, v_rfin, i_src)")
+    sweep = data.scale
+    current_p, current_n, voltage, source = data.vectors
+    short_p = norton(sweep, current_p, outputs[0], *load)
+    short_n = norton(sweep, current_n, outputs[1], *load)
+    differential = (short_p - short_n) / voltage
+    common = (short_p + short_n) / 2 / voltage
+    fitted = fit_bandpass(sweep, differential, args.fit_start, args.fit_stop, args.freq)
+    ratio = _at_sweep(sweep, common / differential, args.freq)
+    admittance = fit_admittance(sweep, -source / voltage - 2j * np.pi * sweep * args.cpad,
+                                args.fit_start, args.fit_stop)
+
+    # Taylor terms from the lower level's settled window
+    time, tone_p, tone_n = _currents(folder / args.fit_file[0])
+    rfin = read_wrdata(folder / args.fit_file[1])
+    if len(rfin.vectors) != 1 or not np.array_equal(rfin.scale, time):
+        raise ValueError(f"{args.fit_file[1]}: expected v(rfin) on the time points of "
+                         f"{args.fit_file[0]}")
+    f1, f2 = args.f1, args.f2
+    tones = [f1, f2, 2 * f1 - f2, 2 * f2 - f1, f1 + f2]
+    periods = _window_periods(args.length, args.base)
+    start = args.starts[1]
+    inputs = phasors(time, rfin.vectors[0], tones[:2], start, periods, args.base)
+    products = np.array(tones[2:])
+    short_p = norton(products, phasors(time, tone_p, products, start, periods, args.base),
+                     outputs[0], *load)
+    short_n = norton(products, phasors(time, tone_n, products, start, periods, args.base),
+                     outputs[1], *load)
+    shape = bandpass(products, fitted.low_hz, fitted.high_hz)
+    b2_dm, b3_dm = taylor_terms(inputs, short_p - short_n, shape)
+    b2_cm, b3_cm = taylor_terms(inputs, (short_p + short_n) / 2, shape)
+
+    # supply and reference
+    idd = _figure(printed, "idd_ma") * 1e-3
+    viref = _figure(printed, "viref_v")
+    vdd = float(os.environ.get("SIGNOFF_VDD", args.vdd))
+    sink = args.iref + (vdd - viref) / args.rref
+    if viref <= 0 or sink <= 0:
+        raise ValueError(f"reference node at {viref:g} V sinks {sink:g} A")
+
+    return {
+        "gin":    admittance.conductance,
+        "cin":    admittance.capacitance,
+        "gac":    admittance.branch_conductance,
+        "tac":    admittance.branch_tau,
+        "idd":    idd - sink,
+        "riref":  viref / sink,
+        "b1_dm":  fitted.gain,
+        "b2_dm":  b2_dm,
+        "b3_dm":  b3_dm,
+        "flo_dm": fitted.low_hz,
+        "fhi_dm": fitted.high_hz,
+        "b1_cm":  fitted.gain * ratio.real,
+        "b2_cm":  b2_cm,
+        "b3_cm":  b3_cm,
+        "flo_cm": fitted.low_hz,
+        "fhi_cm": fitted.high_hz,
+        "gout_p": outputs[0][0],
+        "cout_p": outputs[0][1],
+        "gout_n": outputs[1][0],
+        "cout_n": outputs[1][1],
+    }
+
+
+def model_card(parameters, osdi, corner):
+    """Subcircuit kosbal around the compiled model, with its parameters."""
+    width = max(len(name) for name in parameters)
+    lines = [
+        f"* KOSBAL behavioural model fitted at corner {corner}, written by measure model",
+        ".subckt kosbal rfin outp outn iref vdd vss",
+        "Nmodel rfin outp outn iref vdd vss kosbal_fit",
+        ".ends kosbal",
+        "",
+        ".model kosbal_fit kosbal",
+    ]
+    lines += [f"+ {name:<{width}} = {value:.8e}" for name, value in parameters.items()]
+    lines += ["", ".control", f"pre_osdi {osdi}", ".endc", ""]
+    return "\n".join(lines)
+
+
+def _bench(template, top, header, folder):
+    deck = folder / Path(template).name
+    deck.write_text(write_deck(template, {}, top, header))
+    return dict(run_ngspice(deck, folder))
+
+
+def _twotone_figures(args, folder):
+    options = argparse.Namespace(
+        files=[str(folder / name) for name in args.twotone_files], pin=args.pin,
+        f1=args.f1, f2=args.f2, base=args.base, starts=args.starts, length=args.length,
+        limit=SETTLE_LIMIT_DB, dir=None)
+    figures, failure = run_twotone(options)
+    if failure:
+        raise ValueError(f"{folder.name}: {failure}")
+    return figures
+
+
+def _figure(printed, name):
+    if name not in printed:
+        raise ValueError(f"the bench printed no {name}")
+    return printed[name]
+
+
+def _at(data, index, frequency):
+    return _at_sweep(data.scale, data.vectors[index], frequency)
+
+
+def _at_sweep(sweep, values, frequency):
+    match = np.flatnonzero(np.abs(sweep - frequency) <= 1e-6 * frequency)
+    if match.size == 0:
+        raise ValueError(f"no sweep point at {frequency:g} Hz")
+    return complex(values[match[0]])
 
 
 # ------------------------------------------------------------
@@ -410,6 +587,48 @@ def build_parser():
                      help="gate geometry of M1 to M4; feeds every unit's gate "
                           "through its own resistor")
     sim.set_defaults(run=run_sim, digits="{:.6g}")
+
+    model = commands.add_parser(
+        "model", parents=[common],
+        help="fit the behavioural model to the transistors and compare them",
+        description="Runs the ac and two-tone templates on the transistors, fits the "
+                    "model's parameters, runs the same templates on the compiled model "
+                    "and prints both gains, IIP3 and IIP2 and the gain error. Load, pad "
+                    "and reference defaults are those of benches/io.spice.",
+    )
+    model.add_argument("--ac", default="benches/model_ac.sp", help="ac template")
+    model.add_argument("--twotone", default="benches/model_twotone.sp",
+                       help="two-tone template")
+    model.add_argument("--osdi", default="build/model/kosbal.osdi", help="compiled model")
+    model.add_argument("--top", default="spice/kosbal.spice", help="top level of the cells")
+    model.add_argument("--netlist", help="cells of the run (default $SIGNOFF_NETLIST)")
+    model.add_argument("--header", help="corner header (default $SIGNOFF_HEADER)")
+    model.add_argument("--freq", type=_value, default=1e9, help="comparison frequency (Hz)")
+    model.add_argument("--fit-start", type=_value, default=100e6,
+                       help="lowest frequency of the fits (Hz)")
+    model.add_argument("--fit-stop", type=_value, default=5e9,
+                       help="highest frequency of the fits (Hz)")
+    model.add_argument("--rload", type=_value, default=25.0, help="load resistor (ohm)")
+    model.add_argument("--cload", type=_value, default=250e-15, help="load capacitor (F)")
+    model.add_argument("--cpad", type=_value, default=100e-15, help="pad estimate at rfin (F)")
+    model.add_argument("--iref", type=_value, default=20e-6, help="reference current (A)")
+    model.add_argument("--rref", type=_value, default=1e6,
+                       help="resistor beside the reference source (ohm)")
+    model.add_argument("--vdd", type=_value, default=1.2,
+                       help="supply when SIGNOFF_VDD is not set (V)")
+    model.add_argument("--twotone-files", nargs="+", default=["twotone_30.txt", "twotone_25.txt"],
+                       help="current files of the two-tone template, one per level")
+    model.add_argument("--fit-file", nargs=2, default=["twotone_30.txt", "rfin_30.txt"],
+                       metavar=("CURRENTS", "RFIN"), help="two-tone files the fit reads")
+    model.add_argument("--pin", type=_value, nargs="+", default=[-30.0, -25.0],
+                       help="available power per tone for each file (dBm)")
+    model.add_argument("--f1", type=_value, default=1.0e9, help="first tone (Hz)")
+    model.add_argument("--f2", type=_value, default=1.1e9, help="second tone (Hz)")
+    model.add_argument("--base", type=_value, default=100e6, help="tone spacing (Hz)")
+    model.add_argument("--starts", type=_value, nargs=2, default=[340e-9, 500e-9],
+                       metavar=("FIRST", "SECOND"), help="window starts (s)")
+    model.add_argument("--length", type=_value, default=20e-9, help="window length (s)")
+    model.set_defaults(run=run_model)
 
     return parser
 

@@ -273,6 +273,7 @@ def test_twotone_cubic_matches_closed_form(signoff_dir, capsys):
     assert figures["im3_slope"] == pytest.approx(3.0, abs=0.01)
     assert figures["iip2_cs_dbm"] == pytest.approx(dbm_from_emf(LINEAR / SQUARE), abs=0.02)
     assert figures["im2_cs_slope"] == pytest.approx(2.0, abs=0.01)
+    assert figures["iip2_dbm"] == pytest.approx(dbm_from_emf(2 * LINEAR / SQUARE), abs=0.02)
     assert figures["im2_cs_dbc"] == pytest.approx(
         20 * math.log10(SQUARE * emf_amplitude(-35.0) / LINEAR), abs=0.02
     )
