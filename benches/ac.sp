@@ -13,6 +13,7 @@ Vsrc   src   0     dc 0 ac 1
 .control
 * band and match on a 10 MHz grid that holds 0.4, 1.0 and 2.5 GHz
 ac lin 211 0.4e9 2.5e9
+wrdata ac_band.txt i(vprobp) i(vprobn) v(srcb) i(vsrc)
 
 * differential current gain, i_p and i_n out of the IP
 let ip     = i(vprobp)
@@ -51,6 +52,7 @@ meas ac gin_1g_ms find gin at=1e9
 
 * 1 dB band edges on a wide sweep
 ac dec 40 1e6 1e10
+wrdata ac_wide.txt i(vprobp) i(vprobn) v(srcb) i(vsrc)
 let drop   = db(abs(i(vprobp) - i(vprobn)) * 100) - ac1.gain_1g_db + 1
 meas ac f_low      when drop=0 rise=1
 meas ac f_high     when drop=0 fall=last
