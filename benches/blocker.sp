@@ -13,9 +13,12 @@
 .param vdd=1.2
 Vdd    vdd   0     {vdd}
 
-* -40 dBm wanted tone at 1.0 GHz and -10 dBm blocker at 1.7 GHz
+* -40 dBm wanted tone at 1.0 GHz and a blocker of blocker_dbm at 1.7 GHz.
+* The blocker EMF is scaled from 0.2 V at -10 dBm, so that the default
+* gives exactly 0.2 V.
+.param blocker_dbm=-10
 Vsrc   src   blk   dc 0 ac 1 sin(0 6.325m 1e9)
-Vblk   blk   0     dc 0 sin(0 0.2 1.7e9)
+Vblk   blk   0     dc 0 sin(0 {0.2 * pow(10, (blocker_dbm + 10) / 20)} 1.7e9)
 
 * The slowest bias node under the blocker is the M4 gate, which settles
 * with a time constant of up to 330 ns. The first window starts after
