@@ -20,7 +20,8 @@ CROSSING_JOBS    ?= 3
 # VIEW=schematic simulates the schematics where a layout is listed too
 VIEW ?= configured
 
-.PHONY: all netlist layout results test signoff check crossings locked clean
+.PHONY: all netlist layout results test signoff check crossings locked curves \
+        blocker-sweep datasheet-plots clean
 
 all: results
 
@@ -83,6 +84,42 @@ locked: netlist layout
 	$(PYTHON) doc/corner_table.py build/locked/schematic build/locked/extracted \
 	    --config $(CONFIG) --corners $(LOCKED_CORNERS) --title "KOSBAL Locked Corners" \
 	    --output doc/locked.rst --part
+
+# Curves of the ac and noise benches at the locked and crossing corners,
+# one run of the crossing configuration, which holds both. A missed row
+# does not stop the target, only a run that left no values does, and
+# datasheet-plots fails on a missing curve.
+CURVES_OUT     := build/curves
+CURVES_CORNERS := $(LOCKED_CORNERS),$(CROSSING_CORNERS)
+
+curves: netlist layout
+	@mkdir -p build
+	signoff sim $(CROSSING_CONFIG) ac noise --corner $(CURVES_CORNERS) \
+	    -j $(CROSSING_JOBS) --out $(CURVES_OUT) > build/curves.log 2>&1 || true
+	@tail -n 3 build/curves.log
+	@test -f $(CURVES_OUT)/spec/values.csv \
+	    || { echo "curves: the run left no values, see build/curves.log"; exit 1; }
+
+# Blocker level sweep at tt and at the worst blocker corner. The -10 dBm
+# point is the bench's default, so it repeats the locked row.
+BLOCKER_OUT     := build/blocker_sweep
+BLOCKER_CORNERS := tt,ff_cold
+BLOCKER_LEVELS  := -25,-20,-15,-10,-5
+
+blocker-sweep: netlist layout
+	@mkdir -p build
+	signoff sim $(CONFIG) blocker --corner $(BLOCKER_CORNERS) \
+	    --at blocker_dbm=$(BLOCKER_LEVELS) -j $(CROSSING_JOBS) \
+	    --out $(BLOCKER_OUT) > build/blocker_sweep.log 2>&1 || true
+	@tail -n 3 build/blocker_sweep.log
+	@test -f $(BLOCKER_OUT)/spec/values.csv \
+	    || { echo "blocker-sweep: the run left no values, see build/blocker_sweep.log"; exit 1; }
+
+datasheet-plots:
+	$(PYTHON) doc/datasheet_plots.py --curves $(CURVES_OUT) --corners $(CURVES_CORNERS) \
+	    --locked $(LOCKED_CORNERS) --blocker $(BLOCKER_OUT) \
+	    --blocker-corners $(BLOCKER_CORNERS) --levels=$(BLOCKER_LEVELS) \
+	    --output doc/datasheet
 
 clean:
 	rm -rf build

@@ -89,6 +89,9 @@ The commands are the following.
 | `make crossings` | every bench at the eight crossing corners of `crossings/kosbal.toml`, outside CI; writes `doc/crossings.rst` (`VIEW=schematic` for the schematic) |
 | `make locked` | every bench at the locked corners on the schematic and the extracted core; writes `doc/locked.rst` |
 | `make layout-png` | renders `doc/lna_core_layout.png` from the built GDS |
+| `make curves` | the ac and noise benches at the locked and crossing corners on the extracted core, into `build/curves/` |
+| `make blocker-sweep` | the blocker bench at tt and ff_cold for blocker levels of -25 to -5 dBm, into `build/blocker_sweep/` |
+| `make datasheet-plots` | draws the curves of those two runs into `doc/datasheet/` as PNGs, each with a CSV of its figures |
 
 `make check` is the test command, and `.ci/run` installs what it needs and
 calls it. It passes with an empty `HOME`.
@@ -119,4 +122,4 @@ The repository holds the following.
 | `char/` | CG device characterisation decks (`tclsh char/run.tcl OUTDIR`) |
 | `signoff/` | sign-off configurations of KOSBAL and of the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
-| `doc/` | design note with its generated corner tables, characterisation, design review, failure notes and the layout picture |
+| `doc/` | design note with its generated corner tables, characterisation, design review, failure notes, the layout picture and the datasheet curves |
