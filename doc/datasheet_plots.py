@@ -43,12 +43,13 @@ LEVEL_FOLDER    = re.compile(r"^(?P<corner>.+)_blocker_dbm_(?P<level>[-+]?\d+(?:
 # Printed figures that the curves must reproduce, to a little more than
 # the rounding of the printed digits
 AGREEMENT = {
-    "gain_1g_db":  1e-4,
-    "band_dev_db": 1e-4,
-    "s11_max_db":  1e-4,
-    "f_low_ghz":   1e-5,
-    "f_high_ghz":  1e-4,
-    "nf_db":       1e-4,
+    "gain_1g_db":   1e-4,
+    "band_dev_db":  1e-4,
+    "s11_max_db":   1e-4,
+    "f_low_ghz":    1e-5,
+    "f_high_ghz":   1e-4,
+    "nf_db":        1e-4,
+    "imbalance_db": 3e-4,
 }
 
 
@@ -292,7 +293,12 @@ def read_corner(run_folder, name):
 
 
 def read_blocker_sweep(run_folder, corners, levels):
-    """Printed blocker figures for each corner and level, in level order."""
+    """Blocker figures for each corner and level, in level order.
+
+    The bench prints the imbalance as a magnitude, and its sign is taken
+    from the small-signal point and the two path moves, whose difference
+    is the change of 20*log10(|Ip| / |In|) under the blocker.
+    """
     root = Path(run_folder) / "spec" / "blocker"
     if not root.is_dir():
         raise ValueError(f"{root}: no blocker runs")
@@ -310,12 +316,25 @@ def read_blocker_sweep(run_folder, corners, levels):
             if folder is None:
                 raise ValueError(f"{root}: no blocker run at {corner}, {level:g} dBm")
             figures = printed_figures(folder, "command.log")
+            small = read_wrdata(folder / "blocker_ac.txt", complex=True)
+            if len(small.vectors) != 2:
+                raise ValueError(f"{folder / 'blocker_ac.txt'}: expected 2 complex vectors "
+                                 f"(i(vprobp), i(vprobn)), found {len(small.vectors)}")
+            small_signal = value_at(small.scale.real,
+                                    signed_imbalance_db(*small.vectors), SPOT_HZ)
+            move_p = printed(figures, "move_p_db", folder)
+            move_n = printed(figures, "move_n_db", folder)
+            signed = small_signal + move_p - move_n
+            magnitude = printed(figures, "imbalance_db", folder)
+            agree("imbalance_db", abs(signed), magnitude, folder)
             points.append({
                 "level_dbm":       level,
-                "imbalance_db":    printed(figures, "imbalance_db", folder),
+                "imbalance_db":    magnitude,
+                "signed_db":       signed,
+                "small_signal_db": small_signal,
+                "move_p_db":       move_p,
+                "move_n_db":       move_n,
                 "window_delta_db": printed(figures, "window_delta_db", folder),
-                "move_p_db":       printed(figures, "move_p_db", folder),
-                "move_n_db":       printed(figures, "move_n_db", folder),
             })
         sweep[corner] = points
     return sweep
@@ -445,17 +464,22 @@ def plot_nf(corners, locked, limits, path, source):
 
 
 def plot_blocker(sweep, limits, path, source):
-    figure, axis = pyplot.subplots(figsize=(5.0, 3.2))
-    for corner, points in sweep.items():
+    figure, axis = pyplot.subplots(figsize=(5.6, 3.4))
+    colours = matplotlib.colormaps["tab10"].colors
+    for index, (corner, points) in enumerate(sweep.items()):
         axis.plot([point["level_dbm"] for point in points],
-                  [point["imbalance_db"] for point in points], marker="o", label=corner)
+                  [point["signed_db"] for point in points], marker="o",
+                  color=colours[index], label=corner)
+        axis.axhline(points[0]["small_signal_db"], color=colours[index], linestyle=":",
+                     linewidth=1.0, label=f"{corner}, small signal")
     limit = limits["blocker_imbalance"]
     _limit(axis, limit, label=f"limit {limit:g} dB at -10 dBm")
-    axis.axvline(-10, color="grey", linestyle=":", linewidth=1.0)
+    _limit(axis, -limit)
+    axis.set_ylim(-1.2 * limit, 1.2 * limit)
     axis.set_xlabel("Blocker at 1.7 GHz (dBm)")
-    axis.set_ylabel("Imbalance at 1 GHz (dB)")
+    axis.set_ylabel("|Ip| / |In| at 1 GHz (dB)")
     axis.set_title("Output imbalance under a blocker, -40 dBm tone")
-    axis.legend(fontsize=7)
+    axis.legend(loc="center left", bbox_to_anchor=(1.01, 0.5), fontsize=7, frameon=False)
     figure.tight_layout()
     _save(figure, path, source)
 
@@ -503,8 +527,8 @@ def nf_rows(corners):
 
 def blocker_rows(sweep):
     return [[corner, f"{point['level_dbm']:g}", f"{point['imbalance_db']:.4f}",
-             f"{point['move_p_db']:.4f}", f"{point['move_n_db']:.4f}",
-             f"{point['window_delta_db']:.4f}"]
+             f"{point['signed_db']:.4f}", f"{point['move_p_db']:.4f}",
+             f"{point['move_n_db']:.4f}", f"{point['window_delta_db']:.4f}"]
             for corner, points in sweep.items() for point in points]
 
 
@@ -556,8 +580,8 @@ def build(args):
               f"{sweep_run.written:%Y-%m-%d %H:%M} UTC)")
     plot_blocker(sweep, limits, output / "blocker_imbalance.png", source)
     write_csv(output / "blocker_imbalance.csv", source,
-              ["corner", "blocker_dbm", "imbalance_db", "move_p_db", "move_n_db",
-               "window_delta_db"], blocker_rows(sweep))
+              ["corner", "blocker_dbm", "imbalance_db", "signed_db", "move_p_db",
+               "move_n_db", "window_delta_db"], blocker_rows(sweep))
     notes.append(f"blocker_imbalance.png: {sweep_run.note()}")
     return notes
 

@@ -97,18 +97,24 @@ def write_run(folder, corners, **options):
     return folder
 
 
-def write_sweep(folder, corners, levels):
+def write_sweep(folder, corners, levels, small_signal_db=0.2):
+    """Blocker runs whose outp path compresses by 0.03 dB per dB of blocker."""
     (folder / "spec").mkdir(parents=True)
     (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
     (folder / "netlists").mkdir()
     (folder / "netlists" / "lna_core.spice").write_text("* extracted\n")
+    ratio = 10 ** (small_signal_db / 20)
     for corner in corners:
         for level in levels:
             run = folder / "spec" / "blocker" / f"{corner}_blocker_dbm_{level:.1f}"
             run.mkdir(parents=True)
+            write_complex(run / "blocker_ac.txt", np.array([1e9]),
+                          np.array([0.01 * ratio]), np.array([-0.01 + 0.001j]))
+            move_p = -0.03 * (level + 30)
+            signed = 20 * math.log10(0.01 * ratio / abs(-0.01 + 0.001j)) + move_p - 0.1
             (run / "command.log").write_text(
-                f"imbalance_db = {0.3 + 0.01 * (level + 25):.4f}\nwindow_delta_db = 0.0004\n"
-                f"move_p_db = -0.4\nmove_n_db = 0.1\npath_move_db = 0.5\n")
+                f"imbalance_db = {abs(signed):.4f}\nwindow_delta_db = 0.0004\n"
+                f"move_p_db = {move_p:.4f}\nmove_n_db = 0.1000\npath_move_db = 0.5\n")
     return folder
 
 
@@ -209,9 +215,27 @@ def test_plots_and_tables_are_written(tmp_path):
 
     table = (output / "nf.csv").read_text().splitlines()
     assert table[2] == "tt,3.01,3.01,3.01"
+    # 0.2 dB, less 0.0432 dB for the imaginary part of In, plus the path moves
     blocker = (output / "blocker_imbalance.csv").read_text().splitlines()
-    assert blocker[2:] == ["tt,-25,0.3000,-0.4000,0.1000,0.0004",
-                           "tt,-10,0.4500,-0.4000,0.1000,0.0004"]
+    assert blocker[2:] == ["tt,-25,0.0932,-0.0932,-0.1500,0.1000,0.0004",
+                           "tt,-10,0.5432,-0.5432,-0.6000,0.1000,0.0004"]
+
+
+def test_blocker_imbalance_sign_from_the_moves(tmp_path):
+    sweep = write_sweep(tmp_path / "sweep", ["tt"], [-40.0, -10.0], small_signal_db=0.5)
+
+    points = datasheet_plots.read_blocker_sweep(sweep, ["tt"], [-40.0, -10.0])["tt"]
+    assert points[0]["signed_db"] == pytest.approx(0.5 - 0.0432 + 0.3 - 0.1, abs=2e-4)
+    assert points[1]["signed_db"] == pytest.approx(0.5 - 0.0432 - 0.6 - 0.1, abs=2e-4)
+
+
+def test_blocker_imbalance_that_disagrees_with_the_moves_fails(tmp_path):
+    sweep = write_sweep(tmp_path / "sweep", ["tt"], [-10.0])
+    log = sweep / "spec" / "blocker" / "tt_blocker_dbm_-10.0" / "command.log"
+    log.write_text(log.read_text().replace("move_n_db = 0.1000", "move_n_db = -0.1000"))
+
+    with pytest.raises(ValueError, match="imbalance_db is"):
+        datasheet_plots.read_blocker_sweep(sweep, ["tt"], [-10.0])
 
 
 def test_source_notes_name_run_date_and_view(tmp_path, capsys):
