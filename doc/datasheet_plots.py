@@ -476,6 +476,7 @@ def plot_blocker(sweep, limits, path, source):
     _limit(axis, limit, label=f"limit {limit:g} dB at -10 dBm")
     _limit(axis, -limit)
     axis.set_ylim(-1.2 * limit, 1.2 * limit)
+    axis.set_xticks([point["level_dbm"] for point in points])
     axis.set_xlabel("Blocker at 1.7 GHz (dBm)")
     axis.set_ylabel("|Ip| / |In| at 1 GHz (dB)")
     axis.set_title("Output imbalance under a blocker, -40 dBm tone")
