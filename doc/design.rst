@@ -387,7 +387,73 @@ the differential output current per volt of source EMF. It reads -5.0 to
 and about the same with the pin model shorted. The project rows
 ``psr_0g4``, ``psr_1g`` and ``psr_2g5`` hold it at -4 dB or better.
 
-10. Budgets moved
+10. Behavioural model
+=====================
+
+The Verilog-A model ``model/kosbal.va`` has the ports of ``kosbal`` in their
+order and drops into the same benches. ``make model`` compiles it with
+OpenVAF into ``build/model/kosbal.osdi``. Its equations are the following,
+with v = V(rfin, vss).
+
+* Input: gin*v + cin*dv/dt, in parallel with a series branch whose
+  admittance is gac*s*tac/(1 + s*tac). The branch stands for the coupling
+  networks, which add about 1 pF at 0.4 GHz and little at 2.5 GHz.
+* Outputs: the differential current i(outp) - i(outn) is
+  b1_dm*v + b2_dm*v^2 + b3_dm*v^3 and the common-mode current
+  (i(outp) + i(outn))/2 is b1_cm*v + b2_cm*v^2 + b3_cm*v^3, each through a
+  first-order high pass at flo and a first-order low pass at fhi (internal
+  nodes with ``ddt``). The currents leave the pins.
+* Each output has its own conductance and capacitance (gout, cout), open at
+  DC like the coupling capacitors. With the 25 ohm and 250 fF mixer load they
+  set the high-frequency pole of the outputs, so the fitted fhi lies above the
+  sweep and is left at 1 THz.
+* The supply draws idd, and iref sinks its node voltage over riref, the
+  resistance that the replica shows to the reference current.
+
+The model bench (``python3 -m measure model``, command bench ``model``)
+runs at each corner on the run's netlists. It simulates the transistors in
+``benches/model_ac.sp`` (operating point, ac from 10 MHz to 10 GHz, output
+admittance of each output at 1 GHz) and ``benches/model_twotone.sp`` (tones
+at 1.0 and 1.1 GHz, -30 and -25 dBm, windows at 340 and 500 ns as in the
+two-tone bench). The fit, in ``measure/model.py``, turns the load currents
+into currents into a short with the measured output admittance, fits the
+differential magnitude from 0.1 to 5 GHz by a narrowing grid search of the
+two poles, takes b1_cm as the in-phase part of the common-mode current at
+1 GHz, fits the input admittance over the same range by least squares, and
+takes b2 and b3 of each mode from the f1 + f2 and the 2f1 - f2 and 2f2 - f1
+products of the -30 dBm window, divided by the input tones at rfin. The
+same two decks then run on the compiled model, and the bench prints both
+gains at 1 GHz, their difference ``gain_err_db`` (the row ``model_gain``),
+and IIP3 and the differential IIP2 (f1 + f2) of both.
+
+The next table gives the comparison at three corners (``make records``, fit
+run ``build/records/fit``, 2026-12-23, extracted core against the model
+fitted to it). The whole sign-off run gives all five corners (README).
+
+=======  ==============  ==========  ===========  ===========  ===========  ===========
+Corner   Gain extracted  Gain error  IIP3         IIP3 model   IIP2         IIP2 model
+         (dB)            (dB)        extracted    (dBm)        extracted    (dBm)
+                                     (dBm)                     (dBm)
+=======  ==============  ==========  ===========  ===========  ===========  ===========
+tt       4.1005          0.0017      7.21         7.63         19.93        20.46
+ss_cold  4.1623          0.0003      6.08         6.54         19.24        19.83
+ff_cold  4.7070          0.0127      8.49         9.06         21.30        22.00
+=======  ==============  ==========  ===========  ===========  ===========  ===========
+
+Two limits of the model's form are known. The transistors' two IM3
+sidebands differ by about 4 dB (11.1 dBm below, 7.2 dBm above at tt),
+because the second-order terms at f2 - f1 move the bias, which a memoryless
+cubic cannot follow, so the fit takes the larger sideband and the model's
+IIP3 is that of the worse one. The f1 + f2 products of ``outp`` and ``outn``
+lie about 60 degrees apart, so real differential and common-mode
+coefficients cannot give the differential product and each output's
+product at once. The fit keeps the differential one, which the passive
+mixer sees, and the model's IIP2 of the CS output alone (+24.2 dBm at tt
+against +17.8 dBm) is not claimed. The project row ``model_function`` holds
+the fitted model's gain at 1 GHz to the function row's 3 dB, so that the
+long records describe a working circuit.
+
+11. Budgets moved
 =================
 
 Some budgets of the plan were not held. They are listed in the next table
@@ -413,7 +479,7 @@ CG copy scale              1/10          1/60                  larger RS1R lets 
 Servo loop gain            25 to 30 dB   20.4 to 29.4 dB       ff_hot is lowest, csd error 15 mV
 =========================  ============  ====================  ======================================
 
-11. Bench run time
+12. Bench run time
 ==================
 
 The whole sign-off run of ``signoff/kosbal.toml`` took 11.7 minutes on 8
