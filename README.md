@@ -118,7 +118,7 @@ The repository holds the following.
 | `spice/kosbal.spice` | hand-written top level |
 | `benches/` | ngspice testbenches and bench templates, one per bench of the specification and the project |
 | `measure/` | Python measurements (phasors, imbalance, noise figure, intercepts) and the bench runner that finds the drawn units by their nets |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
+| `tests/` | pytest tests, with their inputs in `tests/cases/`, and the planted fault patches in `tests/faults/` |
 | `char/` | CG device characterisation decks (`tclsh char/run.tcl OUTDIR`) |
 | `signoff/` | sign-off configurations of KOSBAL and of the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
