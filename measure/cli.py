@@ -18,8 +18,14 @@ from .intercept import iip2, iip3, worst_intercept
 from .netlist import find_units, gate_resistors, read_gates, with_gate_resistors
 from .noise import UNIT_AMPLITUDE, cancellation_db, noise_figure_db, referred_density, share
 from .phasor import level_db, phasors
+from .record import (AC_FILE, ONE_TONE_STEP_MAX, TRANSIENT_FILE, TWO_TONE_STEP_MAX,
+                     PointRunner, Windows, ac_imbalance, compression_point,
+                     emf_amplitude, frequency_label, level_label, read_currents,
+                     second_order, step_for, third_order, tone_level, window_levels,
+                     write_table)
 from .wrdata import read_wrdata
 
+ROOT            = Path(__file__).resolve().parents[1]
 SETTLE_LIMIT_DB = 0.05
 
 SCALE_FACTORS = {
@@ -204,6 +210,247 @@ def run_sim(args):
     deck = folder / Path(args.template).name
     deck.write_text(write_deck(args.template, units, netlist, header))
     return dict(run_ngspice(deck, folder)), None
+
+
+# ------------------------------------------------------------
+# Records
+# ------------------------------------------------------------
+
+def run_record_iip3(args):
+    windows = _record_windows(args)
+    runner = _record_runner(args, "iip3")
+    context = _record_context()
+    summary, points, figures, problems = [], [], {}, []
+
+    for f1 in args.f1:
+        f2 = f1 + args.spacing
+        label = frequency_label(f1)
+        tones = [f1, f2, 2 * f1 - f2, 2 * f2 - f1]
+        step = args.step or step_for(max(tones), TWO_TONE_STEP_MAX)
+        waveforms, seconds = [], 0.0
+
+        # one deck per level
+        for pin in args.pin:
+            (path,), elapsed = runner.run(
+                f"iip3_{label}_{level_label(pin)}",
+                _tone_parameters(windows, step, amplitude=emf_amplitude(pin), f1=f1, f2=f2),
+            )
+            waveform = read_currents(path)
+            waveforms.append(waveform)
+            seconds += elapsed
+            levels = window_levels(waveform, tones, windows.starts[1], windows)["diff"]
+            points.append(dict(context, f1_hz=f1, f2_hz=f2, pin_dbm=pin, f1_db=levels[0],
+                               f2_db=levels[1], im3_lower_db=levels[2],
+                               im3_upper_db=levels[3], step_s=step, seconds=elapsed))
+            write_table(runner.folder / "record_iip3_points.csv", IIP3_POINT_COLUMNS, points)
+
+        try:
+            result = third_order(args.pin, waveforms, f1, f2, windows)
+        except ValueError as error:
+            problems.append(f"{label}: {error}")
+            continue
+        figures[f"iip3_{label}_dbm"] = result.iip3.intercept_dbm
+        figures[f"iip3_p_{label}_dbm"] = result.iip3_p.intercept_dbm
+        figures[f"iip3_n_{label}_dbm"] = result.iip3_n.intercept_dbm
+        summary.append(dict(
+            context, f1_hz=f1, f2_hz=f2,
+            iip3_dbm=result.iip3.intercept_dbm,
+            iip3_lower_dbm=result.lower.intercept_dbm,
+            iip3_upper_dbm=result.upper.intercept_dbm,
+            iip3_p_dbm=result.iip3_p.intercept_dbm,
+            iip3_n_dbm=result.iip3_n.intercept_dbm,
+            im3_lower_slope=result.lower.product_slope,
+            im3_upper_slope=result.upper.product_slope,
+            window_delta_db=result.window_delta_db,
+            step_s=step, seconds=seconds,
+        ))
+        write_table(runner.folder / "record_iip3.csv", IIP3_COLUMNS, summary)
+
+    return _record_figures(figures, summary, "iip3_min_dbm", "iip3_dbm", problems, args)
+
+
+def run_record_p1db(args):
+    windows = _record_windows(args)
+    runner = _record_runner(args, "p1db")
+    context = _record_context()
+    summary, points, figures, problems = [], [], {}, []
+
+    for frequency in args.freq:
+        label = frequency_label(frequency)
+        step = args.step or step_for(frequency, ONE_TONE_STEP_MAX)
+        spent = []
+
+        # one deck per level, climbed and halved by the search
+        def measure(pin):
+            (path,), elapsed = runner.run(
+                f"p1db_{label}_{level_label(pin)}",
+                _tone_parameters(windows, step, amplitude=emf_amplitude(pin),
+                                 frequency=frequency),
+            )
+            level = tone_level(read_currents(path), frequency, pin, windows)
+            spent.append(elapsed)
+            points.append(dict(context, frequency_hz=frequency, pin_dbm=pin,
+                               gain_db=level.gain_db, imbalance_db=level.imbalance_db,
+                               window_delta_db=level.window_delta_db, step_s=step,
+                               seconds=elapsed))
+            points.sort(key=lambda row: (args.freq.index(row["frequency_hz"]), row["pin_dbm"]))
+            write_table(runner.folder / "record_p1db_points.csv", P1DB_POINT_COLUMNS, points)
+            return level
+
+        try:
+            result = compression_point(measure, args.reference, args.pin, args.resolution)
+        except ValueError as error:
+            problems.append(f"{label}: {error}")
+            continue
+        figures[f"gain_{label}_db"] = result.reference.gain_db
+        figures[f"p1db_{label}_dbm"] = result.pin_dbm
+        figures[f"imbalance_1db_{label}_db"] = result.imbalance_db
+        summary.append(dict(
+            context, frequency_hz=frequency, gain_db=result.reference.gain_db,
+            p1db_dbm=result.pin_dbm, imbalance_db=result.imbalance_db,
+            window_delta_db=result.window_delta_db, runs=len(spent),
+            step_s=step, seconds=sum(spent),
+        ))
+        write_table(runner.folder / "record_p1db.csv", P1DB_COLUMNS, summary)
+
+    return _record_figures(figures, summary, "p1db_min_dbm", "p1db_dbm", problems, args)
+
+
+def run_record_iip2(args):
+    windows = _record_windows(args)
+    runner = _record_runner(args, "iip2")
+    context = _record_context()
+    f1, f2 = args.f1, args.f2
+    tones = [f1, f2, f2 - f1, f1 + f2]
+    step = args.step or step_for(max(tones), TWO_TONE_STEP_MAX)
+    waveforms, points, imbalance = [], [], None
+
+    # one deck per level
+    for pin in args.pin:
+        (path, ac_path), elapsed = runner.run(
+            f"iip2_{level_label(pin)}",
+            _tone_parameters(windows, step, amplitude=emf_amplitude(pin), f1=f1, f2=f2),
+            outputs=(TRANSIENT_FILE, AC_FILE),
+        )
+        waveform = read_currents(path)
+        waveforms.append(waveform)
+        if imbalance is None:
+            imbalance = ac_imbalance(ac_path, [f1, f2])
+        levels = window_levels(waveform, tones, windows.starts[1], windows)["diff"]
+        points.append(dict(context, f1_hz=f1, f2_hz=f2, pin_dbm=pin, f1_db=levels[0],
+                           f2_db=levels[1], im2_difference_db=levels[2],
+                           im2_sum_db=levels[3], step_s=step, seconds=elapsed))
+        write_table(runner.folder / "record_iip2_points.csv", IIP2_POINT_COLUMNS, points)
+
+    result = second_order(args.pin, waveforms, f1, f2, windows)
+    figures = {
+        "iip2_difference_dbm": result.difference.intercept_dbm,
+        "iip2_sum_dbm":        result.sum.intercept_dbm,
+        "im2_difference_slope": result.difference.product_slope,
+        "im2_sum_slope":       result.sum.product_slope,
+        "imbalance_f1_db":     imbalance[0],
+        "imbalance_f2_db":     imbalance[1],
+        "imbalance_db":        max(abs(value) for value in imbalance),
+        "window_delta_db":     result.window_delta_db,
+    }
+    write_table(runner.folder / "record_iip2.csv", IIP2_COLUMNS, [dict(
+        context, f1_hz=f1, f2_hz=f2,
+        iip2_difference_dbm=result.difference.intercept_dbm,
+        iip2_sum_dbm=result.sum.intercept_dbm,
+        im2_difference_slope=result.difference.product_slope,
+        im2_sum_slope=result.sum.product_slope,
+        imbalance_f1_db=imbalance[0], imbalance_f2_db=imbalance[1],
+        window_delta_db=result.window_delta_db,
+        step_s=step, seconds=sum(point["seconds"] for point in points),
+    )])
+    return figures, _settling_failure(result.window_delta_db, args.limit)
+
+
+def run_record_balance(args):
+    runner = _record_runner(args, "balance")
+    (ac_path,), _ = runner.run("balance", {"f1": args.f1, "f2": args.f2}, outputs=(AC_FILE,))
+    imbalance = ac_imbalance(ac_path, [args.f1, args.f2])
+    write_table(runner.folder / "record_balance.csv", BALANCE_COLUMNS, [dict(
+        _record_context(), f1_hz=args.f1, f2_hz=args.f2,
+        imbalance_f1_db=imbalance[0], imbalance_f2_db=imbalance[1],
+    )])
+    return {
+        "imbalance_f1_db": imbalance[0],
+        "imbalance_f2_db": imbalance[1],
+        "imbalance_db":    max(abs(value) for value in imbalance),
+    }, None
+
+
+IIP3_COLUMNS = ["corner", "seed", "f1_hz", "f2_hz", "iip3_dbm", "iip3_lower_dbm",
+                "iip3_upper_dbm", "iip3_p_dbm", "iip3_n_dbm", "im3_lower_slope",
+                "im3_upper_slope", "window_delta_db", "step_s", "seconds"]
+IIP3_POINT_COLUMNS = ["corner", "seed", "f1_hz", "f2_hz", "pin_dbm", "f1_db", "f2_db",
+                      "im3_lower_db", "im3_upper_db", "step_s", "seconds"]
+P1DB_COLUMNS = ["corner", "seed", "frequency_hz", "gain_db", "p1db_dbm", "imbalance_db",
+                "window_delta_db", "runs", "step_s", "seconds"]
+P1DB_POINT_COLUMNS = ["corner", "seed", "frequency_hz", "pin_dbm", "gain_db",
+                      "imbalance_db", "window_delta_db", "step_s", "seconds"]
+IIP2_COLUMNS = ["corner", "seed", "f1_hz", "f2_hz", "iip2_difference_dbm", "iip2_sum_dbm",
+                "im2_difference_slope", "im2_sum_slope", "imbalance_f1_db",
+                "imbalance_f2_db", "window_delta_db", "step_s", "seconds"]
+BALANCE_COLUMNS = ["corner", "seed", "f1_hz", "f2_hz", "imbalance_f1_db", "imbalance_f2_db"]
+IIP2_POINT_COLUMNS = ["corner", "seed", "f1_hz", "f2_hz", "pin_dbm", "f1_db", "f2_db",
+                      "im2_difference_db", "im2_sum_db", "step_s", "seconds"]
+
+
+def _record_windows(args):
+    windows = Windows(tuple(args.starts), args.periods, args.base)
+    windows.check()
+    return windows
+
+
+def _record_runner(args, kind):
+    folder = args.dir or _environment("SIGNOFF_DIR")
+    header = args.header or _environment("SIGNOFF_HEADER")
+    template = args.template or ROOT / "benches" / "records" / f"{kind}.sp"
+    return PointRunner(folder, template, args.netlist, header)
+
+
+def _record_context():
+    return {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "seed":   os.environ.get("SIGNOFF_SEED", ""),
+    }
+
+
+def _tone_parameters(windows, step, **tones):
+    """Tone and transient parameters of one point.
+
+    Saving starts ten steps before the first window, so that the
+    resampling has data on both sides of its edge.
+    """
+    return dict(
+        tones,
+        tstep=step,
+        tstop=windows.stop + 2 * step,
+        tsave=max(0.0, windows.starts[0] - 10 * step),
+    )
+
+
+def _record_figures(figures, summary, least_name, column, problems, args):
+    if summary:
+        figures[least_name] = min(row[column] for row in summary)
+        figures["window_delta_db"] = max(row["window_delta_db"] for row in summary)
+    failures = list(problems)
+    if summary:
+        settling = _settling_failure(figures["window_delta_db"], args.limit)
+        if settling:
+            failures.append(settling)
+    if not figures:
+        raise ValueError("; ".join(failures) or "no point was measured")
+    return figures, "; ".join(failures) or None
+
+
+def _settling_failure(delta, limit):
+    if delta > limit:
+        return (f"window_delta_db {delta:.4f} dB exceeds {limit:g} dB, "
+                f"the bench was not settled")
+    return None
 
 
 # ------------------------------------------------------------
@@ -410,6 +657,70 @@ def build_parser():
                      help="gate geometry of M1 to M4; feeds every unit's gate "
                           "through its own resistor")
     sim.set_defaults(run=run_sim, digits="{:.6g}")
+
+    # long records, one deck per point
+    record = commands.add_parser(
+        "record",
+        help="IIP3, compression, IIP2 and balance records, one deck per point",
+        description="Writes one deck per point from a template in benches/records, "
+                    "runs them one at a time in the folder and prints the figures.",
+    )
+    kinds = record.add_subparsers(dest="kind", required=True)
+
+    point = argparse.ArgumentParser(add_help=False, parents=[common])
+    point.add_argument("--netlist", nargs="+", required=True, metavar="FILE",
+                       help="files that define the kosbal cell, included in order")
+    point.add_argument("--header", help="corner header (default $SIGNOFF_HEADER)")
+    point.add_argument("--template", help="deck template (default benches/records/KIND.sp)")
+
+    timed = argparse.ArgumentParser(add_help=False, parents=[point])
+    timed.add_argument("--base", type=_value, required=True,
+                       help="common divisor of the tones (Hz)")
+    timed.add_argument("--starts", type=_value, nargs=2, required=True,
+                       metavar=("FIRST", "SECOND"), help="window starts (s)")
+    timed.add_argument("--periods", type=_count, required=True,
+                       help="window length in whole base periods")
+    timed.add_argument("--step", type=_value,
+                       help="largest time step (s, default 32 points per period of "
+                            "the highest tone measured, capped)")
+    timed.add_argument("--limit", type=_value, default=SETTLE_LIMIT_DB,
+                       help=f"settling limit (dB, default {SETTLE_LIMIT_DB})")
+
+    record_iip3 = kinds.add_parser("iip3", parents=[timed],
+                                   help="IIP3 of each tone pair at two or more levels")
+    record_iip3.add_argument("--f1", type=_value, nargs="+", required=True,
+                             help="lower tone of each pair (Hz)")
+    record_iip3.add_argument("--spacing", type=_value, required=True,
+                             help="upper tone minus lower tone (Hz)")
+    record_iip3.add_argument("--pin", type=_value, nargs="+", required=True,
+                             help="available power per tone (dBm)")
+    record_iip3.set_defaults(run=run_record_iip3)
+
+    record_p1db = kinds.add_parser("p1db", parents=[timed],
+                                   help="input 1 dB compression point of each tone")
+    record_p1db.add_argument("--freq", type=_value, nargs="+", required=True,
+                             help="tone frequencies (Hz)")
+    record_p1db.add_argument("--reference", type=_value, required=True,
+                             help="small-signal reference level (dBm)")
+    record_p1db.add_argument("--pin", type=_value, nargs="+", required=True,
+                             help="rising ladder of levels above the reference (dBm)")
+    record_p1db.add_argument("--resolution", type=_value, required=True,
+                             help="widest level bracket to interpolate in (dB)")
+    record_p1db.set_defaults(run=run_record_p1db)
+
+    record_iip2 = kinds.add_parser("iip2", parents=[timed],
+                                   help="IIP2 at f2 - f1 and f1 + f2, and the balance")
+    record_iip2.add_argument("--f1", type=_value, required=True, help="first tone (Hz)")
+    record_iip2.add_argument("--f2", type=_value, required=True, help="second tone (Hz)")
+    record_iip2.add_argument("--pin", type=_value, nargs="+", required=True,
+                             help="available power per tone (dBm)")
+    record_iip2.set_defaults(run=run_record_iip2)
+
+    record_balance = kinds.add_parser("balance", parents=[point],
+                                      help="signed small-signal imbalance at two frequencies")
+    record_balance.add_argument("--f1", type=_value, required=True, help="first frequency (Hz)")
+    record_balance.add_argument("--f2", type=_value, required=True, help="second frequency (Hz)")
+    record_balance.set_defaults(run=run_record_balance)
 
     return parser
 

@@ -33,6 +33,7 @@ The package contains the following modules.
 | `wrdata.py`    | `read_wrdata`                                                                                    |
 | `netlist.py`   | `find_units`, `read_gates`, `unit_resistance`, `gate_resistors`, `with_gate_resistors`           |
 | `deck.py`      | `expand`, `write_deck`, `run_ngspice`                                                            |
+| `record.py`    | `third_order`, `second_order`, `tone_level`, `compression_point`, `ac_imbalance`, `PointRunner`  |
 | `cli.py`       | bench commands, run as `python3 -m measure`                                                      |
 
 The noise density passed to `noise_figure_db` is the added noise referred to the
@@ -160,7 +161,62 @@ fingers for a device, when a finger's width or length differs from the file by
 more than 1 %, when a part does not divide its unit, and when a unit has `m`
 other than 1.
 
-## 5. Tests
+## 5. Records
+
+The long records (IIP3 and compression across the band, wideband IIP2 against
+the output balance) run one deck per point, so that frequencies and levels are
+set per run. `python3 -m measure record KIND` writes each point's deck from
+`benches/records/KIND.sp` into the folder, runs ngspice on it, one point at a
+time, and reads the result. The template does not include the top level. The
+files given to `--netlist` are included in order through `top.spice` in the
+folder, so the same template runs on the run's leaf cells with
+`spice/kosbal.spice`, or on a file that defines `kosbal` around the model.
+The point's parameters go into a header of its own (`NAME_point.spice`),
+which includes the corner header last. A point that writes no output fails,
+because the previous point's output is removed before each run.
+
+The kinds are listed in the next table. Every kind also takes `--netlist FILE...`,
+`--header FILE` (default `$SIGNOFF_HEADER`), `--template FILE` and `--dir`, and
+every transient kind takes `--base FB --starts T1 T2 --periods N [--step S]
+[--limit DB]`.
+
+| Kind      | Arguments                                                       | Figures                                                                                                              |
+| --------- | --------------------------------------------------------------- | -------------------------------------------------------------------------------------------------------------------- |
+| `iip3`    | `--f1 F... --spacing D --pin P...`                              | `iip3_F_dbm`, `iip3_p_F_dbm`, `iip3_n_F_dbm` per lower tone F, `iip3_min_dbm`, `window_delta_db`                     |
+| `p1db`    | `--freq F... --reference P0 --pin P... --resolution R`          | `gain_F_db`, `p1db_F_dbm`, `imbalance_1db_F_db` per tone F, `p1db_min_dbm`, `window_delta_db`                        |
+| `iip2`    | `--f1 F1 --f2 F2 --pin P...`                                    | `iip2_difference_dbm`, `iip2_sum_dbm`, `im2_difference_slope`, `im2_sum_slope`, `imbalance_f1_db`, `imbalance_f2_db`, `imbalance_db`, `window_delta_db` |
+| `balance` | `--f1 F1 --f2 F2`                                               | `imbalance_f1_db`, `imbalance_f2_db`, `imbalance_db`                                                                 |
+
+A frequency F in a figure name is written in GHz with `g` for the point
+(`0g4`, `1g`, `2g5`). The figures are defined as follows.
+
+| Figure                | Definition                                                                                        |
+| --------------------- | ------------------------------------------------------------------------------------------------- |
+| `iip3_F_dbm`          | IIP3 of `i_p - i_n`, the lower of the 2*F1-F2 and 2*F2-F1 products, as for `twotone`              |
+| `gain_F_db`           | `gain_db` of `i_p - i_n` at the reference level                                                   |
+| `p1db_F_dbm`          | available power at which `gain_db` is 1 dB below its value at the reference level                 |
+| `imbalance_1db_F_db`  | 20*log10(abs(Ip) / abs(In)) at `p1db_F_dbm`, signed                                               |
+| `iip2_difference_dbm` | IIP2 of `i_p - i_n` at F2-F1 against its F1 fundamental                                           |
+| `iip2_sum_dbm`        | the same at F1+F2                                                                                 |
+| `imbalance_f1_db`     | 20*log10(abs(Ip) / abs(In)) at F1 from an ac analysis, signed, positive when `outp` is larger     |
+| `imbalance_db`        | the larger magnitude of `imbalance_f1_db` and `imbalance_f2_db`                                   |
+| `window_delta_db`     | the largest change of an intercept, or of gain and imbalance for `p1db`, between the two windows  |
+
+The compression search measures the reference level and then climbs the
+`--pin` ladder until the first level whose gain has dropped by 1 dB or more.
+It halves the bracket until it is at most `--resolution` wide and
+interpolates the level and the imbalance linearly in dB between its ends.
+The run fails when the ladder ends before 1 dB of drop. The largest time step
+is 32 points per period of the highest tone measured, at most 15 ps for two
+tones and 25 ps for one.
+
+Each kind writes `record_KIND.csv` (one row per frequency) and, for the
+transient kinds, `record_KIND_points.csv` (one row per deck, with its
+seconds) into the folder, with the corner and seed of the run. A
+frequency whose intercept or compression point cannot be measured is named
+on stderr, the others are printed, and the command exits non-zero.
+
+## 6. Tests
 
 The tests run with `python3 -m pytest -q tests` from the repository root and need
 pytest, numpy and ngspice. Small wrdata samples, a schematic core and a gate
