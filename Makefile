@@ -21,7 +21,7 @@ CROSSING_JOBS    ?= 3
 VIEW ?= configured
 
 .PHONY: all netlist layout model results test signoff check crossings locked curves \
-        blocker-sweep datasheet-plots clean
+        blocker-sweep datasheet-plots records records-points records-model clean
 
 all: results
 
@@ -82,6 +82,32 @@ crossings: netlist layout model
 	$(PYTHON) doc/corner_table.py $(CROSSING_OUT) --config $(CROSSING_CONFIG) \
 	    --corners $(CROSSING_CORNERS) --title "KOSBAL Crossing Corners" \
 	    --output doc/crossings.rst --part
+
+# Long records, outside CI. The transistor points run the record benches
+# of records/kosbal.toml on the extracted core (about 2 hours on 2 cores,
+# most of it settled compression at 2.5 GHz). The model part fits the
+# model at each record's corners and sweeps it, then writes the tables
+# and plots of doc/records. RECORDS_POINTS names an earlier points run to
+# reuse.
+RECORDS_OUT    := build/records
+RECORDS_POINTS ?= $(RECORDS_OUT)/transistors
+RECORDS_CONFIG := records/kosbal.toml
+
+records: records-points records-model
+
+records-points: netlist layout model
+	signoff sim $(RECORDS_CONFIG) record_iip3 record_p1db --corner tt,ss_cold --samples 0 \
+	    -j $(CROSSING_JOBS) --out $(RECORDS_POINTS)/band
+	signoff sim $(RECORDS_CONFIG) record_iip2 --corner tt --samples 0 \
+	    --out $(RECORDS_POINTS)/iip2_nominal
+	signoff sim $(RECORDS_CONFIG) record_iip2 --corner tt --samples 2 --seed 22 \
+	    -j $(CROSSING_JOBS) --out $(RECORDS_POINTS)/iip2_samples
+
+records-model: netlist layout model
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_cold -j $(CROSSING_JOBS) \
+	    --out $(RECORDS_OUT)/fit
+	$(PYTHON) doc/records.py --fits $(RECORDS_OUT)/fit --transistors $(RECORDS_POINTS) \
+	    --work $(RECORDS_OUT)/model --output doc/records
 
 # Every bench at the locked corners on the schematic and on the drawn
 # core, side by side, for the design note

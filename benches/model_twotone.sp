@@ -27,6 +27,13 @@ alter @vsrc2[sin] = [ 0 35.57m 1.1e9 ]
 tran 15p 520n 330n 15p
 wrdata twotone_25.txt i(vprobp) i(vprobn)
 wrdata rfin_25.txt v(rfin)
+
+* upper pair at 2.4 and 2.5 GHz, -30 dBm each, for the rise of IM3
+alter @vsrc1[sin] = [ 0 20m 2.4e9 ]
+alter @vsrc2[sin] = [ 0 20m 2.5e9 ]
+tran 10p 520n 330n 10p
+wrdata twotone_upper.txt i(vprobp) i(vprobn)
+wrdata rfin_upper.txt v(rfin)
 .endc
 
 .end

@@ -453,7 +453,33 @@ against +17.8 dBm) is not claimed. The project row ``model_function`` holds
 the fitted model's gain at 1 GHz to the function row's 3 dB, so that the
 long records describe a working circuit.
 
-11. Budgets moved
+11. Planted faults
+==================
+
+Three slips that a designer could make are planted by the sign-off's fault
+check, each as a patch in ``tests/faults/`` applied to a copy of the
+project. Each must turn a passing row into a failing one. They are listed
+in the next table. The IP contains no logic, so there is no logic fault.
+
+=====================  ==========================  =======================  ==========================================
+Fault                  Slip                        Caught by                Figure with the fault
+=====================  ==========================  =======================  ==========================================
+replica_mp2_fingers    MP2 of replica_bias with    model_function           model gain 2.963 dB at ss_hot (limit 3 dB,
+                       79 fingers for 97, so M3                             2.964 dB on the transistors); 0.4 dB less
+                       and M4 run at about four                             gain and 1.0 to 1.4 dB of imbalance at
+                       fifths of their current                              every locked corner
+servo_cf_plate         CF of servo_ota drawn with  servo_pm                 phase margin below 60 deg
+                       the 20 um plate of CR
+rs_length_stale        RS1 and RS2 drawn at the    lvs of lna_core          rppd L = 3.21 um in the layout against
+                       first circuit's 3.21 um                              2.889 um in the schematic
+=====================  ==========================  =======================  ==========================================
+
+The first fault moves the model's figures as well as the transistors',
+because the model is fitted to the faulty circuit at each corner (at tt
+its gain falls from 4.10 to 3.68 dB and its differential IIP2 from 20.46 to
+19.87 dBm; model bench runs of the patched copy at tt and ss_hot).
+
+12. Budgets moved
 =================
 
 Some budgets of the plan were not held. They are listed in the next table
@@ -479,7 +505,7 @@ CG copy scale              1/10          1/60                  larger RS1R lets 
 Servo loop gain            25 to 30 dB   20.4 to 29.4 dB       ff_hot is lowest, csd error 15 mV
 =========================  ============  ====================  ======================================
 
-12. Bench run time
+13. Bench run time
 ==================
 
 The whole sign-off run of ``signoff/kosbal.toml`` took 11.7 minutes on 8

@@ -272,3 +272,37 @@ cuts, a 26 um spine and a 4 um rfin bus brought it to 0.83 ohm summed,
 unchanged at 0.73 pF. M1's strips and their vias hold 0.19 ohm, and each
 further micrometre of bus costs about 2 fF at rfin, so the rest was not
 pursued and the item stays in the pending list with its figure.
+
+1.15 Model IIP3 from a memoryless cubic
+---------------------------------------
+
+The first fit averaged the cubic coefficient of the two IM3 sidebands, and
+the model read about +9 dBm of IIP3 at tt against +7.21 dBm on the
+extracted core (scratch fit of the tt model bench files). The transistors'
+sidebands differ by about 4 dB (+11.1 dBm at 2f1 - f2, +7.2 dBm at
+2f2 - f1), because the f2 - f1 product moves the CG source bias and the
+servo, which a memoryless cubic cannot follow. The fit now takes the larger
+of the two estimates, so the model's IIP3 is that of the worse sideband and
+lies 0.4 to 0.6 dB above the transistors' at tt, ss_cold and ff_cold
+(``make records``, fit run).
+
+1.16 Model IIP2 of each output
+------------------------------
+
+With the second-order terms taken as signed magnitudes of the differential
+and common-mode products, the model's IIP2 of the CS output read +24.2 dBm
+at tt against +17.8 dBm on the transistors (model bench, scratch run at
+tt). The f1 + f2 products of ``outp`` and ``outn`` lie about 60 degrees
+apart, so no pair of real differential and common-mode coefficients gives
+both outputs' products and their difference. The bench now compares the
+differential IIP2, which the passive mixer sees (+20.46 against +19.93 dBm
+at tt), and the model's per-output IIP2 is not claimed.
+
+1.17 Fault check timed out with a clean run on one core
+-------------------------------------------------------
+
+Run alone (``signoff run signoff/kosbal.toml --only faults``), the fault
+check first reran every row of the clean copy on one core to have the
+passing items, which took longer than signoff's 60 minutes, and both
+circuit faults were reported as errors. In a whole run the spec check
+provides those items.

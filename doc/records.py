@@ -34,16 +34,21 @@ P1DB_TONES       = [0.4e9, 0.6e9, 0.8e9, 1.0e9, 1.25e9, 1.6e9, 2.0e9, 2.5e9]
 IIP3_CORNERS     = ["tt", "ss_cold"]
 P1DB_CORNERS     = ["tt", "ss_cold"]
 IIP2_CORNERS     = ["tt", "ff_cold"]
+IIP2_POINTS      = ["tt"]
 
 # Output scaling of the imbalance sweep: outp by (1 + d), outn by (1 - d)
 IMBALANCE_STEPS  = [step / 100 for step in range(-8, 9)]
 
-IIP3_OPTIONS = ["--spacing", "100meg", "--pin", "-30", "-25", "--base", "100meg",
+# The model's products at -30 dBm lie near the numerical floor of a
+# transient at the transistor runs' step above 1.6 GHz, so the model runs
+# take a 3 ps step, which costs it a few seconds a point.
+MODEL_STEP   = ["--step", "3p"]
+IIP3_OPTIONS = [*MODEL_STEP, "--spacing", "100meg", "--pin", "-30", "-25", "--base", "100meg",
                 "--starts", "340n", "500n", "--periods", "2"]
 P1DB_OPTIONS = ["--reference", "-30", "--pin", "-14", "-11", "-8", "-6", "-4", "-2", "0",
                 "2", "4", "6", "--resolution", "1", "--base", "100meg",
                 "--starts", "1.2u", "1.5u", "--periods", "2"]
-IIP2_OPTIONS = ["--f1", "1.05g", "--f2", "1.56g", "--pin", "-30", "-25", "--base", "30meg",
+IIP2_OPTIONS = [*MODEL_STEP, "--f1", "1.05g", "--f2", "1.56g", "--pin", "-30", "-25", "--base", "30meg",
                 "--starts", "340n", "500n", "--periods", "1"]
 
 PARAMETER = re.compile(r"^\+\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -262,8 +267,9 @@ def main(argv=None):
             scaled.write_text(scaled_card(text, parameters, step))
             for row in record("iip2", scaled, header, folder, IIP2_OPTIONS):
                 iip2_rows.append(_iip2_row("model", corner, f"{step:+.2f}", row))
-        for row in transistor_rows(args.transistors, "iip2", corner):
-            iip2_rows.append(_iip2_row("extracted", corner, row.get("seed", ""), row))
+        if corner in IIP2_POINTS:
+            for row in transistor_rows(args.transistors, "iip2", corner):
+                iip2_rows.append(_iip2_row("extracted", corner, row.get("seed", ""), row))
     write_csv(args.output / "iip2_imbalance.csv",
               [generated, "wideband IIP2 of the differential output for tones at 1.05 and "
                "1.56 GHz, products at f2 - f1 (510 MHz) and f1 + f2 (2.61 GHz), against "

@@ -15,8 +15,8 @@ from .deck import run_ngspice, write_deck
 from .gain import differential_gain_db, move_db, window_delta_db
 from .imbalance import imbalance_db
 from .intercept import iip2, iip3, worst_intercept
-from .model import (bandpass, fit_admittance, fit_bandpass, norton, output_admittance,
-                    taylor_terms)
+from .model import (bandpass, fit_admittance, fit_bandpass, fit_zero, norton,
+                    output_admittance, taylor_terms)
 from .netlist import find_units, gate_resistors, read_gates, with_gate_resistors
 from .noise import UNIT_AMPLITUDE, cancellation_db, noise_figure_db, referred_density, share
 from .phasor import level_db, phasors
@@ -288,24 +288,19 @@ def fit_model(folder, args, printed):
                                 args.fit_start, args.fit_stop)
 
     # Taylor terms from the lower level's settled window
-    time, tone_p, tone_n = _currents(folder / args.fit_file[0])
-    rfin = read_wrdata(folder / args.fit_file[1])
-    if len(rfin.vectors) != 1 or not np.array_equal(rfin.scale, time):
-        raise ValueError(f"{args.fit_file[1]}: expected v(rfin) on the time points of "
-                         f"{args.fit_file[0]}")
-    f1, f2 = args.f1, args.f2
-    tones = [f1, f2, 2 * f1 - f2, 2 * f2 - f1, f1 + f2]
     periods = _window_periods(args.length, args.base)
-    start = args.starts[1]
-    inputs = phasors(time, rfin.vectors[0], tones[:2], start, periods, args.base)
-    products = np.array(tones[2:])
-    short_p = norton(products, phasors(time, tone_p, products, start, periods, args.base),
-                     outputs[0], *load)
-    short_n = norton(products, phasors(time, tone_n, products, start, periods, args.base),
-                     outputs[1], *load)
-    shape = bandpass(products, fitted.low_hz, fitted.high_hz)
-    b2_dm, b3_dm = taylor_terms(inputs, short_p - short_n, shape)
-    b2_cm, b3_cm = taylor_terms(inputs, (short_p + short_n) / 2, shape)
+    shaped = (fitted.low_hz, fitted.high_hz)
+    b2_dm, b3_dm, b2_cm, b3_cm = _taylor(folder, args.fit_file, args.f1, args.f2, args.base,
+                                         periods, args.starts[1], outputs, load, shaped)
+
+    # third-order zero from the upper tone pair
+    upper = args.upper_pair
+    periods = _window_periods(args.length, upper[1] - upper[0])
+    _, high_dm, _, _ = _taylor(folder, args.upper_file, upper[0], upper[1], upper[1] - upper[0],
+                               periods, args.starts[1], outputs, load, shaped)
+    zero = fit_zero(2 * args.f2 - args.f1, 2 * upper[1] - upper[0], abs(high_dm / b3_dm))
+    at_fit = abs(1 + 1j * (2 * args.f2 - args.f1) / zero)
+    b3_dm, b3_cm = b3_dm / at_fit, b3_cm / at_fit
 
     # supply and reference
     idd = _figure(printed, "idd_ma") * 1e-3
@@ -332,11 +327,30 @@ def fit_model(folder, args, printed):
         "b3_cm":  b3_cm,
         "flo_cm": fitted.low_hz,
         "fhi_cm": fitted.high_hz,
+        "f3":     zero,
         "gout_p": outputs[0][0],
         "cout_p": outputs[0][1],
         "gout_n": outputs[1][0],
         "cout_n": outputs[1][1],
     }
+
+
+def _taylor(folder, files, f1, f2, base, periods, start, outputs, load, shaped):
+    """Second- and third-order terms of both modes from one two-tone window."""
+    time, tone_p, tone_n = _currents(folder / files[0])
+    rfin = read_wrdata(folder / files[1])
+    if len(rfin.vectors) != 1 or not np.array_equal(rfin.scale, time):
+        raise ValueError(f"{files[1]}: expected v(rfin) on the time points of {files[0]}")
+    inputs = phasors(time, rfin.vectors[0], [f1, f2], start, periods, base)
+    products = np.array([2 * f1 - f2, 2 * f2 - f1, f1 + f2])
+    short_p = norton(products, phasors(time, tone_p, products, start, periods, base),
+                     outputs[0], *load)
+    short_n = norton(products, phasors(time, tone_n, products, start, periods, base),
+                     outputs[1], *load)
+    shape = bandpass(products, *shaped)
+    b2_dm, b3_dm = taylor_terms(inputs, short_p - short_n, shape)
+    b2_cm, b3_cm = taylor_terms(inputs, (short_p + short_n) / 2, shape)
+    return b2_dm, b3_dm, b2_cm, b3_cm
 
 
 def model_card(parameters, osdi, corner):
@@ -867,6 +881,11 @@ def build_parser():
                        help="current files of the two-tone template, one per level")
     model.add_argument("--fit-file", nargs=2, default=["twotone_30.txt", "rfin_30.txt"],
                        metavar=("CURRENTS", "RFIN"), help="two-tone files the fit reads")
+    model.add_argument("--upper-file", nargs=2, default=["twotone_upper.txt", "rfin_upper.txt"],
+                       metavar=("CURRENTS", "RFIN"),
+                       help="two-tone files of the upper pair, for the third-order zero")
+    model.add_argument("--upper-pair", type=_value, nargs=2, default=[2.4e9, 2.5e9],
+                       metavar=("F1", "F2"), help="upper tone pair (Hz)")
     model.add_argument("--pin", type=_value, nargs="+", default=[-30.0, -25.0],
                        help="available power per tone for each file (dBm)")
     model.add_argument("--f1", type=_value, default=1.0e9, help="first tone (Hz)")

@@ -126,6 +126,25 @@ def fit_admittance(frequency, admittance, start, stop, taus=None):
                       tau, error * 1e3)
 
 
+def fit_zero(low_hz, high_hz, ratio, top=HIGH_RANGE[1]):
+    """Zero f3 for which |1 + j*high/f3| / |1 + j*low/f3| equals ratio.
+
+    A ratio of 1 or less means no zero below top. The closed form follows
+    from (1 + high^2*x) / (1 + low^2*x) = ratio^2 with x = 1/f3^2.
+    """
+    if not 0 < low_hz < high_hz:
+        raise ValueError(f"frequencies must rise, got {low_hz:g} and {high_hz:g} Hz")
+    if not math.isfinite(ratio) or ratio <= 0:
+        raise ValueError(f"ratio must be positive and finite, got {ratio:g}")
+    if ratio >= high_hz / low_hz:
+        raise ValueError(f"ratio {ratio:g} is steeper than one zero can give "
+                         f"({high_hz / low_hz:g})")
+    if ratio <= 1:
+        return float(top)
+    inverse = (ratio**2 - 1) / (high_hz**2 - ratio**2 * low_hz**2)
+    return float(min(top, 1 / math.sqrt(inverse)))
+
+
 # ------------------------------------------------------------
 # Outputs
 # ------------------------------------------------------------

@@ -37,6 +37,9 @@ module kosbal(rfin, outp, outn, iref, vdd, vss);
     parameter real flo_cm = 60M   from (0:inf);
     parameter real fhi_cm = 1T    from (0:inf);
 
+    // zero of the third-order terms, which rise with frequency
+    parameter real f3     = 1T    from (0:inf);
+
     // output admittance of each output, open at DC like the coupling capacitors
     parameter real gout_p = 1m    from [0:inf);
     parameter real cout_p = 0     from [0:inf);
@@ -47,8 +50,8 @@ module kosbal(rfin, outp, outn, iref, vdd, vss);
     localparam real RSCALE = 1k;
     localparam real GLEAK  = 1p;
 
-    real v, y_dm, y_cm;
-    real tau_lo_dm, tau_hi_dm, tau_lo_cm, tau_hi_cm, tau_dc;
+    real v, cube, y_dm, y_cm;
+    real tau_lo_dm, tau_hi_dm, tau_lo_cm, tau_hi_cm, tau_dc, tau_3;
 
     analog begin
         tau_lo_dm = 1.0 / (`M_TWO_PI * flo_dm);
@@ -56,6 +59,7 @@ module kosbal(rfin, outp, outn, iref, vdd, vss);
         tau_lo_cm = 1.0 / (`M_TWO_PI * flo_cm);
         tau_hi_cm = 1.0 / (`M_TWO_PI * fhi_cm);
         tau_dc    = 1.0 / (`M_TWO_PI * fdc);
+        tau_3     = 1.0 / (`M_TWO_PI * f3);
 
         // input
         I(rfin, vss)         <+ gin * V(rfin, vss) + cin * ddt(V(rfin, vss));
@@ -68,8 +72,9 @@ module kosbal(rfin, outp, outn, iref, vdd, vss);
 
         // Taylor series of the input voltage
         v    = V(rfin, vss);
-        y_dm = RSCALE * (b1_dm * v + b2_dm * v * v + b3_dm * v * v * v);
-        y_cm = RSCALE * (b1_cm * v + b2_cm * v * v + b3_cm * v * v * v);
+        cube = v * v * v + tau_3 * ddt(v * v * v);
+        y_dm = RSCALE * (b1_dm * v + b2_dm * v * v + b3_dm * cube);
+        y_cm = RSCALE * (b1_cm * v + b2_cm * v * v + b3_cm * cube);
 
         // low-frequency pole, y less its low-passed copy
         I(dm_low) <+ (V(dm_low) - y_dm + tau_lo_dm * ddt(V(dm_low))) / RSCALE;

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from measure.cli import main, model_card
-from measure.model import (bandpass, branch, fit_admittance, fit_bandpass, norton,
+from measure.model import (bandpass, branch, fit_admittance, fit_bandpass, fit_zero, norton,
                            output_admittance, taylor_terms)
 from measure.phasor import phasors
 
@@ -169,3 +169,28 @@ def test_model_without_the_compiled_model_fails(tmp_path, capsys):
 
     assert code == 1
     assert "make model compiles it" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------
+# Third-order zero
+# ------------------------------------------------------------
+
+@pytest.mark.parametrize("zero", [1.9e9, 5e9])
+def test_zero_from_a_known_rise(zero):
+    ratio = abs(1 + 2.6e9j / zero) / abs(1 + 1.2e9j / zero)
+
+    assert fit_zero(1.2e9, 2.6e9, ratio) == pytest.approx(zero, rel=1e-9)
+
+
+def test_no_rise_gives_no_zero():
+    assert fit_zero(1.2e9, 2.6e9, 0.9) == pytest.approx(1e12)
+
+
+@pytest.mark.parametrize("low, high, ratio, message", [
+    (2.6e9, 1.2e9, 1.5, "must rise"),
+    (1.2e9, 2.6e9, 3.0, "steeper"),
+    (1.2e9, 2.6e9, float("nan"), "positive and finite"),
+])
+def test_zero_refuses_impossible_input(low, high, ratio, message):
+    with pytest.raises(ValueError, match=message):
+        fit_zero(low, high, ratio)
