@@ -306,7 +306,7 @@ Outputs                    top plates of C1, C2 and C5 on the outputs, bottom
                            plates on d1, d2 and csd, a TopMetal2 dummy on
                            outn; 33.4 fF and 33.3 fF to ground extracted
 Gate decoupling            CG1 and CG2 beside the M1 and M2 gate straps
-Supply decoupling          none (section 10)
+Supply decoupling          none (section 12)
 =========================  ===================================================
 
 Magic's cap_cmim generator stops at 30 um plates, so C0 is twelve 30 um
@@ -402,7 +402,9 @@ with v = V(rfin, vss).
   b1_dm*v + b2_dm*v^2 + b3_dm*v^3 and the common-mode current
   (i(outp) + i(outn))/2 is b1_cm*v + b2_cm*v^2 + b3_cm*v^3, each through a
   first-order high pass at flo and a first-order low pass at fhi (internal
-  nodes with ``ddt``). The currents leave the pins.
+  nodes with ``ddt``). The cubic terms act on v^3 + (dv^3/dt)/(2*pi*f3), a
+  zero that lets IM3 rise with frequency as the transistors' does. The
+  currents leave the pins.
 * Each output has its own conductance and capacitance (gout, cout), open at
   DC like the coupling capacitors. With the 25 ohm and 250 fF mixer load they
   set the high-frequency pole of the outputs, so the fitted fhi lies above the
@@ -415,14 +417,15 @@ runs at each corner on the run's netlists. It simulates the transistors in
 ``benches/model_ac.sp`` (operating point, ac from 10 MHz to 10 GHz, output
 admittance of each output at 1 GHz) and ``benches/model_twotone.sp`` (tones
 at 1.0 and 1.1 GHz, -30 and -25 dBm, windows at 340 and 500 ns as in the
-two-tone bench). The fit, in ``measure/model.py``, turns the load currents
+two-tone bench, then 2.4 and 2.5 GHz at -30 dBm). The fit, in ``measure/model.py``, turns the load currents
 into currents into a short with the measured output admittance, fits the
 differential magnitude from 0.1 to 5 GHz by a narrowing grid search of the
 two poles, takes b1_cm as the in-phase part of the common-mode current at
 1 GHz, fits the input admittance over the same range by least squares, and
 takes b2 and b3 of each mode from the f1 + f2 and the 2f1 - f2 and 2f2 - f1
 products of the -30 dBm window, divided by the input tones at rfin. The
-same two decks then run on the compiled model, and the bench prints both
+ratio of the cubic estimates of the upper and lower tone pairs gives f3 in
+closed form (1.90 GHz at tt). The same two decks then run on the compiled model, and the bench prints both
 gains at 1 GHz, their difference ``gain_err_db`` (the row ``model_gain``),
 and IIP3 and the differential IIP2 (f1 + f2) of both.
 
@@ -440,16 +443,20 @@ ss_cold  4.1623          0.0003      6.08         6.54         19.24        19.8
 ff_cold  4.7070          0.0127      8.49         9.06         21.30        22.00
 =======  ==============  ==========  ===========  ===========  ===========  ===========
 
-Two limits of the model's form are known. The transistors' two IM3
+Three limits of the model's form are known. The transistors' two IM3
 sidebands differ by about 4 dB (11.1 dBm below, 7.2 dBm above at tt),
 because the second-order terms at f2 - f1 move the bias, which a memoryless
-cubic cannot follow, so the fit takes the larger sideband and the model's
-IIP3 is that of the worse one. The f1 + f2 products of ``outp`` and ``outn``
-lie about 60 degrees apart, so real differential and common-mode
-coefficients cannot give the differential product and each output's
-product at once. The fit keeps the differential one, which the passive
-mixer sees, and the model's IIP2 of the CS output alone (+24.2 dBm at tt
-against +17.8 dBm) is not claimed. The project row ``model_function`` holds
+cubic cannot follow, so the fit takes the larger sideband. The model's IIP3
+still reads 0.4 to 0.6 dB above the transistors', because its common-mode
+cubic (about twice the differential one) reaches the differential load
+current through the unequal output admittances (gout_p 3.4 mS, gout_n
+1.06 mS), and real coefficients lose the phase with which it does so on the
+transistors. With b3_cm set to zero the model reads 7.21 dBm at tt. The
+f1 + f2 products of ``outp`` and ``outn`` lie about 60 degrees apart, so
+real differential and common-mode coefficients cannot give the differential
+product and each output's product at once. The fit keeps the differential
+one, which the passive mixer sees, and the model's IIP2 of the CS output
+alone (+24.2 dBm at tt against +17.8 dBm) is not claimed. The project row ``model_function`` holds
 the fitted model's gain at 1 GHz to the function row's 3 dB, so that the
 long records describe a working circuit.
 
@@ -514,9 +521,10 @@ per corner on the extracted core against 1.3 minutes on the schematic,
 because the extraction adds several hundred coupling capacitors. The
 analog configuration ``signoff/lna_core.toml`` takes about 10 s.
 
-12. Not run yet
-===============
+14. Not run
+===========
 
-The Verilog-A model with its bench and long records, and the planted
-faults, are not built. The datasheet is not written. Each stands in the
-pending list of the sign-off configuration.
+The model bench was not run at the eight crossing corners, and the tables
+of section 9 come from runs made before the model existed, with the same
+circuit and layout. The records were run at tt and at the worst locked
+corner of each figure only.

@@ -420,5 +420,70 @@ findings and what was done are kept in the next table.
      - minor
      - Budgets moved without a record (RD, CG current, RS drop, replica
        current).
-     - Recorded in the design note, section 10.
+     - Recorded in the design note, section 12.
      - design note
+
+6. Review of the model, the records and the faults
+==================================================
+
+The Verilog-A model, its fit and bench, the record benches and generator,
+and the planted faults were reviewed by reading the code against the
+model's equations and by short runs: the model bench at tt, the model alone
+in small decks, the model records at tt, the fitting code on corrupted
+copies of its files, and two of the faults on patched copies (the model
+bench at ss_hot and the servo bench at three corners). The rs_length_stale
+fault, the records at ss_cold and ff_cold and a whole sign-off run were not
+part of it. The findings and what was done are kept in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix taken
+     - Covered by
+   * - 38
+     - major
+     - ``make records-model`` failed on its first record: above 1.6 GHz the
+       model's IM3 at -30 dBm lay on the numerical floor of a transient at
+       the transistor runs' 12 to 15 ps step (IM3 slopes 2.77 to 2.88), and
+       passing points read up to 0.8 dB high.
+     - The model runs of the IIP3 and IIP2 records take a 3 ps step. At
+       2.4 GHz a 1.5 ps step moves the model's IIP3 by 0.001 dB.
+     - ``make records``, model tables in the records folder
+   * - 39
+     - major
+     - The model's IIP3 was flat across the band (about 7.6 to 7.7 dBm at
+       tt) while the transistors fall to 5.64 dBm at 2.4 GHz, 2.0 dB
+       apart. Its compression at 1 GHz reads -1.98 against -1.30 dBm and its
+       imbalance at P1dB -9.2 against -3.5 dB.
+     - A zero f3 of the cubic terms, fitted in CI from a second tone pair at
+       2.4 and 2.5 GHz (1.90 GHz at tt). The model's IIP3 now falls from
+       8.09 to 6.12 dBm from 0.4 to 2.4 GHz, following the transistors at
+       0.4 to 0.5 dB. Compression beyond the third order is not modelled,
+       and the records give the difference at each transistor point.
+     - model bench at every corner, the records' transistor points
+   * - 40
+     - minor
+     - The design note said that the model's IIP3 is that of the worse
+       sideband, while it reads 0.4 to 0.6 dB above it. Setting b3_cm to
+       zero gives 7.213 dBm at tt, so the gap is the common-mode cubic
+       reaching the differential load current through the unequal output
+       admittances with its phase lost.
+     - The design note now gives that cause and the gap. The coefficients
+       were not changed.
+     - model bench prints both IIP3 figures at every corner
+   * - 41
+     - minor
+     - The pending list and the README still called the model unbuilt.
+     - Both rewritten from the whole sign-off run of this change.
+     - CI prints the pending list
+   * - 42
+     - minor
+     - The replica_mp2_fingers fault is caught by 0.037 dB (model gain
+       2.963 dB at ss_hot against 3 dB).
+     - None; the runs are deterministic. To be checked again when the gain
+       near ss_hot moves.
+     - fault check of the sign-off run

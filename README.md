@@ -84,6 +84,7 @@ The commands are the following.
 | Command | What it does |
 |---|---|
 | `make` | writes the leaf netlists, draws the core, runs every bench at tt and prints the results table |
+| `make model` | compiles the Verilog-A model `model/kosbal.va` with OpenVAF into `build/model/` |
 | `make layout` | draws `lna_core` with Magic into `build/layout/` and fails on any Magic DRC error |
 | `make check` | builds the netlists and the layout, runs the Python tests, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending` |
 | `make crossings` | every bench at the eight crossing corners of `crossings/kosbal.toml`, outside CI; writes `doc/crossings.rst` (`VIEW=schematic` for the schematic) |
@@ -91,6 +92,7 @@ The commands are the following.
 | `make layout-png` | renders `doc/lna_core_layout.png` from the built GDS |
 | `make curves` | the ac and noise benches at the locked and crossing corners on the extracted core, into `build/curves/` |
 | `make blocker-sweep` | the blocker bench at tt and ff_cold for blocker levels of -25 to -5 dBm, into `build/blocker_sweep/` |
+| `make records` | the long records: `records-points` runs the record benches of `records/kosbal.toml` on the extracted core (about 2 hours on 2 cores), `records-model` fits the model at tt, ss_cold and ff_cold, sweeps it and writes the tables and plots of `doc/records/` |
 | `make datasheet-plots` | draws the curves of those two runs into `doc/datasheet/` as PNGs, each with a CSV of its figures |
 
 `make check` is the test command, and `.ci/run` installs what it needs and
@@ -99,13 +101,14 @@ calls it. It passes with an empty `HOME`.
 ## 4. Required tools
 
 The flow needs ngspice 45, xschem, Magic, KLayout with its Python module in
-`$PYTHON_EXE`, Python 3 with NumPy and pytest, GNU make and the IHP SG13G2
+`$PYTHON_EXE`, Python 3 with NumPy and pytest, OpenVAF, GNU make and the IHP SG13G2
 kit under `PDK_ROOT`. The sign-off tool `signoff` must be installed on the
 machine. It is the project's sign-off and judges every row of the
 specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is on the pending list, which
-is not a sign-off. The IP contains no logic, so there is no logic bench and
-no OpenROAD flow.
+is not a sign-off. `make model` needs OpenVAF, and `make records` and
+`make datasheet-plots` need matplotlib. The IP contains no logic, so there
+is no logic bench, no logic fault and no OpenROAD flow.
 
 ## 5. Contents
 
@@ -116,10 +119,12 @@ The repository holds the following.
 | `xschem/` | leaf schematics `lna_core`, `replica_bias`, `servo_ota`, and the netlisting rules |
 | `layout/` | the Magic script of `lna_core`, the GDS completion for LVS, the picture generator and their make rules |
 | `spice/kosbal.spice` | hand-written top level |
+| `model/` | Verilog-A behavioural model of the whole IP |
 | `benches/` | ngspice testbenches and bench templates, one per bench of the specification and the project |
 | `measure/` | Python measurements (phasors, imbalance, noise figure, intercepts) and the bench runner that finds the drawn units by their nets |
 | `tests/` | pytest tests, with their inputs in `tests/cases/`, and the planted fault patches in `tests/faults/` |
 | `char/` | CG device characterisation decks (`tclsh char/run.tcl OUTDIR`) |
 | `signoff/` | sign-off configurations of KOSBAL and of the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
-| `doc/` | design note with its generated corner tables, characterisation, design review, failure notes, the layout picture and the datasheet curves |
+| `records/` | the configuration of the long records on the transistors, run outside CI |
+| `doc/` | datasheet (`doc/datasheet.rst`) with its curves, design note with its generated corner tables, characterisation, design review, failure notes, the layout picture, and the long records in `doc/records/` |
