@@ -45,11 +45,15 @@ IMBALANCE_STEPS  = [step / 100 for step in range(-8, 9)]
 MODEL_STEP   = ["--step", "3p"]
 IIP3_OPTIONS = [*MODEL_STEP, "--spacing", "100meg", "--pin", "-30", "-25", "--base", "100meg",
                 "--starts", "340n", "500n", "--periods", "2"]
+# The model's ladder goes higher than the transistors', because the
+# third-order zero turns its compression away from antiphase near 2.5 GHz.
 P1DB_OPTIONS = ["--reference", "-30", "--pin", "-14", "-11", "-8", "-6", "-4", "-2", "0",
-                "2", "4", "6", "--resolution", "1", "--base", "100meg",
+                "2", "4", "6", "8", "10", "12", "--resolution", "1", "--base", "100meg",
                 "--starts", "1.2u", "1.5u", "--periods", "2"]
 IIP2_OPTIONS = [*MODEL_STEP, "--f1", "1.05g", "--f2", "1.56g", "--pin", "-30", "-25", "--base", "30meg",
                 "--starts", "340n", "500n", "--periods", "1"]
+
+COLORS = ("tab:blue", "tab:red")
 
 PARAMETER = re.compile(r"^\+\s*(\w+)\s*=\s*(\S+)\s*$")
 
@@ -99,17 +103,27 @@ def scaled_card(text, parameters, step):
 # Runs
 # ------------------------------------------------------------
 
-def record(kind, card, header, folder, options):
-    """One record bench on one card; returns the rows of its table."""
+def record(kind, card, header, folder, options, misses=None):
+    """One record bench on one card; returns the rows of its table.
+
+    With a misses list, a bench that measured some points and failed on
+    others is kept: its error line goes into the list, to be written
+    beside the table, and the measured rows are returned.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     command = [sys.executable, "-m", "measure", "record", kind, "--netlist", str(card),
                "--header", str(header), "--dir", str(folder), *options]
     log = folder / "record.log"
     with log.open("w") as handle:
         result = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+    table = folder / f"record_{kind}.csv"
     if result.returncode:
-        raise SystemExit(f"records: {kind} on {card} failed, see {log}")
-    return read_table(folder / f"record_{kind}.csv")
+        errors = [line.strip() for line in log.read_text().splitlines()
+                  if line.startswith("measure record: error:")]
+        if misses is None or not errors or not table.is_file():
+            raise SystemExit(f"records: {kind} on {card} failed, see {log}")
+        misses.append(f"{kind} on {card}: {errors[-1]}")
+    return read_table(table)
 
 
 def read_table(path):
@@ -160,6 +174,23 @@ def mark_generated(png, text):
     Path(png).write_bytes(data[:end] + chunk + data[end:])
 
 
+def draw(axis, rows, corner, color, x_column, y_column, scale=1.0):
+    """The model as a line and the transistor points as dots, at one corner."""
+    for source, style in (("model", "-"), ("extracted", "o")):
+        pairs = sorted((row[x_column] / scale, row[y_column]) for row in rows
+                       if row["corner"] == corner and row["source"] == source)
+        if pairs:
+            axis.plot(*zip(*pairs), style, color=color, label=f"{source} {corner}")
+
+
+def finish(axis, x_label, y_label, title):
+    axis.set_xlabel(x_label)
+    axis.set_ylabel(y_label)
+    axis.set_title(title, fontsize=10)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+
+
 def number(row, name):
     try:
         value = float(row[name])
@@ -196,59 +227,37 @@ def main(argv=None):
                          f"({args.transistors}), extracted lna_core with schematic bias cells")
 
     # IIP3 and compression across the band
-    band_rows = []
-    for corner in IIP3_CORNERS:
-        card, header = fit_files(args.fits, corner)
-        read_card(card)
-        options = ["--f1", *[f"{tone:g}" for tone in IIP3_LOWER_TONES], *IIP3_OPTIONS]
-        for row in record("iip3", card, header, args.work / "iip3" / corner, options):
-            band_rows.append({"source": "model", "corner": corner, "record": "iip3",
-                              "frequency_hz": number(row, "f1_hz"),
-                              "value_dbm": number(row, "iip3_dbm")})
-        for row in transistor_rows(args.transistors, "iip3", corner):
-            band_rows.append({"source": "extracted", "corner": corner, "record": "iip3",
-                              "frequency_hz": number(row, "f1_hz"),
-                              "value_dbm": number(row, "iip3_dbm")})
-    for corner in P1DB_CORNERS:
-        card, header = fit_files(args.fits, corner)
-        options = ["--freq", *[f"{tone:g}" for tone in P1DB_TONES], *P1DB_OPTIONS]
-        for row in record("p1db", card, header, args.work / "p1db" / corner, options):
-            band_rows.append({"source": "model", "corner": corner, "record": "p1db",
-                              "frequency_hz": number(row, "frequency_hz"),
-                              "value_dbm": number(row, "p1db_dbm")})
-        for row in transistor_rows(args.transistors, "p1db", corner):
-            band_rows.append({"source": "extracted", "corner": corner, "record": "p1db",
-                              "frequency_hz": number(row, "frequency_hz"),
-                              "value_dbm": number(row, "p1db_dbm")})
+    band_records = [
+        ("iip3", IIP3_CORNERS, "--f1", IIP3_LOWER_TONES, IIP3_OPTIONS, "f1_hz", "iip3_dbm"),
+        ("p1db", P1DB_CORNERS, "--freq", P1DB_TONES, P1DB_OPTIONS, "frequency_hz", "p1db_dbm"),
+    ]
+    band_rows, misses = [], []
+    for kind, corners, flag, tones, options, x_column, y_column in band_records:
+        for corner in corners:
+            card, header = fit_files(args.fits, corner)
+            read_card(card)
+            arguments = [flag, *[f"{tone:g}" for tone in tones], *options]
+            model = record(kind, card, header, args.work / kind / corner, arguments, misses)
+            points = transistor_rows(args.transistors, kind, corner)
+            for source, rows in (("model", model), ("extracted", points)):
+                band_rows += [{"source": source, "corner": corner, "record": kind,
+                               "frequency_hz": number(row, x_column),
+                               "value_dbm": number(row, y_column)} for row in rows]
     write_csv(args.output / "band.csv",
               [generated, "IIP3 (lower tone at frequency_hz, upper 100 MHz above, worse "
                "sideband of the differential output) and input 1 dB compression of the "
                "differential output, available power per tone in dBm", model_source,
-               transistor_source],
+               transistor_source, *[f"not measured: {miss}" for miss in misses]],
               ["source", "corner", "record", "frequency_hz", "value_dbm"], band_rows)
 
     figure, axes = plt.subplots(1, 2, figsize=(8.0, 3.2), dpi=100)
     for axis, kind, title in ((axes[0], "iip3", "IIP3"), (axes[1], "p1db", "Input P1dB")):
-        for color, corner in zip(("tab:blue", "tab:red"), IIP3_CORNERS):
-            model = sorted((row["frequency_hz"], row["value_dbm"]) for row in band_rows
-                           if row["record"] == kind and row["corner"] == corner
-                           and row["source"] == "model")
-            points = [(row["frequency_hz"], row["value_dbm"]) for row in band_rows
-                      if row["record"] == kind and row["corner"] == corner
-                      and row["source"] == "extracted"]
-            if model:
-                axis.plot([x / 1e9 for x, _ in model], [y for _, y in model], color=color,
-                          label=f"model {corner}")
-            if points:
-                axis.plot([x / 1e9 for x, _ in points], [y for _, y in points], "o",
-                          color=color, label=f"extracted {corner}")
+        rows = [row for row in band_rows if row["record"] == kind]
+        for color, corner in zip(COLORS, IIP3_CORNERS):
+            draw(axis, rows, corner, color, "frequency_hz", "value_dbm", 1e9)
         if kind == "iip3":
             axis.axhline(-5.0, color="gray", linestyle="--", label="limit")
-        axis.set_xlabel("frequency (GHz)")
-        axis.set_ylabel(f"{title} (dBm)")
-        axis.set_title(title, fontsize=10)
-        axis.grid(True, alpha=0.3)
-        axis.legend(fontsize=7)
+        finish(axis, "frequency (GHz)", f"{title} (dBm)", title)
     figure.tight_layout()
     band_png = args.output / "band.png"
     figure.savefig(band_png)
@@ -282,27 +291,17 @@ def main(argv=None):
     figure, axes = plt.subplots(1, 2, figsize=(8.0, 3.2), dpi=100)
     for axis, column, title in ((axes[0], "iip2_difference_dbm", "f2 - f1 (510 MHz)"),
                                 (axes[1], "iip2_sum_dbm", "f1 + f2 (2.61 GHz)")):
-        for color, corner in zip(("tab:blue", "tab:red"), IIP2_CORNERS):
-            model = sorted((row["imbalance_db"], row[column]) for row in iip2_rows
-                           if row["corner"] == corner and row["source"] == "model")
-            points = [(row["imbalance_db"], row[column]) for row in iip2_rows
-                      if row["corner"] == corner and row["source"] == "extracted"]
-            axis.plot([x for x, _ in model], [y for _, y in model], color=color,
-                      label=f"model {corner}")
-            if points:
-                axis.plot([x for x, _ in points], [y for _, y in points], "o", color=color,
-                          label=f"extracted {corner}")
-        axis.set_xlabel("imbalance at 1.05 GHz (dB)")
-        axis.set_ylabel("IIP2 (dBm)")
-        axis.set_title(title, fontsize=10)
-        axis.grid(True, alpha=0.3)
-        axis.legend(fontsize=7)
+        for color, corner in zip(COLORS, IIP2_CORNERS):
+            draw(axis, iip2_rows, corner, color, "imbalance_db", column)
+        finish(axis, "imbalance at 1.05 GHz (dB)", "IIP2 (dBm)", title)
     figure.tight_layout()
     iip2_png = args.output / "iip2_imbalance.png"
     figure.savefig(iip2_png)
     plt.close(figure)
     mark_generated(iip2_png, f"{generated} {model_source}; {transistor_source}")
 
+    for miss in misses:
+        print(f"records: not measured: {miss}")
     for path in (args.output / "band.csv", band_png, args.output / "iip2_imbalance.csv",
                  iip2_png):
         print(f"records: wrote {path}")

@@ -1,8 +1,8 @@
 <!-- ------------------------------------------------------------------
-     README.md  Transistor points of the long records
+     README.md  Long records of the model and the transistors
      ------------------------------------------------------------------ -->
 
-# KOSBAL Records, Transistor Points
+# KOSBAL Records
 
 ## 1. Records
 
@@ -82,3 +82,18 @@ point, the specification's samples 1 to 30 and these two).
 Across 0.75 dB of imbalance the IIP2 moves by less than 0.4 dB, so the
 second-order products of the differential output on the transistors are not
 set by the imbalance alone at these points.
+
+## 5. Model records
+
+`make records` sweeps the Verilog-A model, fitted by the model bench at tt,
+ss_cold and ff_cold, through the same benches and writes `band.csv` with
+`band.png` (IIP3 at 21 tone pairs and P1dB at 8 tones, at tt and ss_cold) and
+`iip2_imbalance.csv` with `iip2_imbalance.png` (the wideband IIP2 with outp
+scaled by 1 + d and outn by 1 - d, d from -0.08 to +0.08, at tt and
+ff_cold). Each file names its runs and is written by `doc/records.py`. The
+model's IIP3 and IIP2 runs take a 3 ps step, because its products at
+-30 dBm lie near the numerical floor of a transient at the transistor runs'
+step above 1.6 GHz (a 1.5 ps step moves the 2.4 GHz IIP3 by 0.001 dB). The
+model's compression at 2.5 GHz and ss_cold does not reach 1 dB up to
++12 dBm, which `band.csv` lists as not measured. The comparison with the
+transistor points is given in the *KOSBAL Design Note*, section 10.1.
