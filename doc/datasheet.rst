@@ -112,7 +112,7 @@ reach the loads.
 The core ``lna_core`` is drawn, and its area is the bounding box of the
 drawing (245.81 um by 317.1 um in the GDS that ``make layout`` writes),
 reported as ``lna_core.area_um2`` by ``signoff run`` on the configuration
-of the drawn core in the clean-clone CI run at commit 7331439, whose
+of the drawn core in the clean-clone CI run at commit b898bde, whose
 verdict was ``SIGNOFF PASS``. The bias
 cells ``replica_bias`` and ``servo_ota`` are not drawn. Their area is an
 estimate from their devices, and the whole IP's area is given in the next
@@ -158,18 +158,20 @@ Run               Command                       Run folder              Written 
 Locked            ``make locked``               build/locked/extracted  2026-12-23 11:05  extracted core
 Locked            ``make locked``               build/locked/schematic  2026-12-23 10:39  schematic
 Crossings         ``make crossings``            build/crossings         2026-12-23 10:59  extracted core
-Sign-off          ``signoff run`` in CI,        commit 7331439          2026-12-23        extracted core
+Sign-off          ``signoff run`` in CI,        commit b898bde          2026-12-23        extracted core
                   clean clone
 Curves            ``make curves``               build/curves            2026-12-23 13:13  extracted core
 Blocker sweep     ``make blocker-sweep``        build/blocker_sweep     2026-12-23 13:52  extracted core
+Records           ``make records``              build/records           2026-12-23 16:42  model and
+                                                                                          extracted core
 ================  ============================  ======================  ================  ==============
 
 The locked and crossing runs are tabulated corner by corner in the *KOSBAL
 Design Note*, sections 9.1 and 9.2, and the sign-off run's worst corners in
 the results table of the repository overview (*KOSBAL*, section 2). The
 sign-off run's worst-corner figures agree with the locked run's within the
-last digit given there, and its verdict was ``SIGNOFF OPEN`` with the
-model's row the one open item. Note that ``signoff`` labels every figure of
+last digit given there, and its verdict was ``SIGNOFF PASS``, the
+stretch noise figure printed as missed. Note that ``signoff`` labels every figure of
 these runs "schematic", because the bias cells stay schematics.
 
 4.2 Rows of the sign-off
@@ -238,7 +240,7 @@ The rows mean the following.
 
 Every row of the specification is met wherever it was run, apart from the
 stretch noise figure. The project's iip2_cs misses its limit at one
-crossing (section 7).
+crossing (section 8).
 
 4.3 Rows stated on the schematic
 --------------------------------
@@ -389,11 +391,100 @@ picture.
 
    Figure 5. The drawn ``lna_core``, 245.81 um by 317.1 um, rendered by
    ``make layout-png`` from the GDS that ``make layout`` writes. The
-   drawing is the one signed off in the CI run at commit 7331439. The MIM
+   drawing is the one signed off in the CI run at commit b898bde. The MIM
    plates, 35,500 um2 by the count of section 3, cover close to half of
    its area.
 
-7. Not met or not covered
+7. Behavioural model and long records
+=====================================
+
+A Verilog-A model of the whole IP, ``model/kosbal.va``, has the pins of
+``kosbal`` and drops into the same testbenches. It holds the input
+admittance, differential and common-mode Taylor coefficients to the third
+order with the coupling networks' low-frequency pole, a zero of the cubic
+terms, and the output admittance of each output (*KOSBAL Design Note*,
+section 10). Its parameters are fitted at each corner from runs of the
+transistors that the sign-off makes. The next table compares it with the
+extracted core at the locked corners (sign-off run of section 4.1, commit
+b898bde, model bench).
+
+=======  ==============  ==========  ============  ============  ============  ============
+Corner   Gain (dB)       Model gain  IIP3 (dBm)    Model IIP3    IIP2 (dBm)    Model IIP2
+                         error (dB)                (dBm)         differential  (dBm)
+=======  ==============  ==========  ============  ============  ============  ============
+tt       4.1005          0.0017      7.21          7.63          19.93         20.46
+ss_cold  4.1623          0.0003      6.08          6.54          19.24         19.83
+ss_hot   3.3430          0.0007      6.20          5.95          16.79         17.15
+ff_cold  4.7070          0.0127      8.49          9.06          21.30         22.00
+ff_hot   3.9780          0.0074      7.90          8.23          18.98         19.35
+=======  ==============  ==========  ============  ============  ============  ============
+
+The specification's row holds the gain error at 0.5 dB at every corner. The
+model's IIP2 of each output alone is not claimed, and it models compression
+to the third order only.
+
+The long records are made on the model by ``make records`` (model part
+run on 2026-12-23 at 16:42 UTC from the fit run ``build/records/fit``, with
+the transistor points of the record benches on the extracted core). The
+tables and plots are in ``doc/records/``, each naming its runs. The next
+table gives the model against the transistor points.
+
+=======  =========  ===========  ============  ============  =============
+Corner   Frequency  IIP3 model   IIP3          P1dB model    P1dB
+         (GHz)      (dBm)        extracted     (dBm)         extracted
+                                 (dBm)                       (dBm)
+=======  =========  ===========  ============  ============  =============
+tt       0.4        8.09         7.73          -1.31         -2.78
+tt       1.0        7.63         7.21          -0.99         -1.30
+tt       2.4, 2.5   6.12         5.64          +1.31         -1.88
+ss_cold  0.4        7.08         6.83          -2.29         -4.09
+ss_cold  1.0        6.55         6.08          -1.94         -3.57
+ss_cold  2.4, 2.5   4.89         4.42          none          -4.22
+=======  =========  ===========  ============  ============  =============
+
+IIP3 uses tones 100 MHz apart with the lower one at the frequency given
+(2.4 GHz at the band edge), and P1dB one tone (2.5 GHz at the band edge),
+settled for 1.5 us. The model follows the transistors' IIP3 across the band
+within 0.5 dB, optimistic throughout. Its compression is 0.3 to 1.8 dB
+optimistic up to 1 GHz and wrong at the band edge. The zero of the cubic
+terms turns their action on the tone away from antiphase, so at 2.5 GHz the
+model compresses at +1.31 dBm at tt and by no more than 0.88 dB at ss_cold
+(it expands above +2 dBm), against -1.88 and -4.22 dBm on the transistors.
+Compression figures near the band edge must be taken from the transistors.
+
+The wideband IIP2 record uses tones at 1.05 and 1.56 GHz (products at
+510 MHz and 2.61 GHz) and sweeps the output imbalance by scaling ``outp`` by
+1 + d and ``outn`` by 1 - d at every order, d from -0.08 to +0.08, which
+covers -1.2 to +1.6 dB at tt, wider than the 30 seeds (0.587 dB at tt,
+0.949 dB at ss_cold). The mixer is taken as ideal, so its wideband product
+is the LNA's differential product at f2 - f1. On the model the differential
+IIP2 falls by about 0.8 dB for each dB of imbalance (at tt +20.43 dBm at
+f2 - f1 and +20.60 dBm at f1 + f2 for the nominal 0.21 dB). The
+transistors read +22.46 and +19.71 dBm nominally, and two mismatch samples
+at +0.38 and -0.37 dB of imbalance move both by less than 0.4 dB. So the
+model is 2.0 dB pessimistic at f2 - f1 and 0.9 dB optimistic at f1 + f2,
+and the transistors' IIP2 depends less on the imbalance than the model's
+scaling suggests, because mismatch does not scale every order of an output
+alike.
+
+.. figure:: records/band.png
+   :width: 90 %
+
+   Figure 6. IIP3 (left, lower tone at the frequency shown) and input 1 dB
+   compression (right) of the differential output across the band, the
+   model as lines and the extracted core as dots, at tt and ss_cold
+   (``make records``, 2026-12-23, model and extracted).
+
+.. figure:: records/iip2_imbalance.png
+   :width: 90 %
+
+   Figure 7. Wideband IIP2 of the differential output at f2 - f1 (left)
+   and f1 + f2 (right) against the output imbalance at 1.05 GHz, the model
+   swept as lines at tt and ff_cold and the extracted core at tt with two
+   mismatch samples as dots (``make records``, 2026-12-23, model and
+   extracted).
+
+8. Not met or not covered
 =========================
 
 The items in the next table are not met or not covered, each with its
@@ -433,9 +524,9 @@ rfin route resistance    0.83 ohm summed from the pin to M1's sources (0.60  at 
                          Extraction gives it no resistance. Scaled from
                          0.18 dB for 2 ohm it costs about 0.05 dB of noise
                          figure, not simulated.
-Bias cells not drawn     replica_bias and servo_ota are simulated from       none, the
-                         their schematics, and their area is an estimate     specification asks for
-                         (section 3).                                        the signal stages only
+Bias cells not drawn     replica_bias and servo_ota are simulated from       the design plan draws
+                         their schematics, and their area is an estimate     only the core
+                         (section 3).
 =======================  ==================================================  ======================
 
 The noise figure is held at 1 GHz only. The mismatch run covers the

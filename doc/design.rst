@@ -429,9 +429,9 @@ closed form (1.90 GHz at tt). The same two decks then run on the compiled model,
 gains at 1 GHz, their difference ``gain_err_db`` (the row ``model_gain``),
 and IIP3 and the differential IIP2 (f1 + f2) of both.
 
-The next table gives the comparison at three corners (``make records``, fit
-run ``build/records/fit``, 2026-12-23, extracted core against the model
-fitted to it). The whole sign-off run gives all five corners (README).
+The next table gives the comparison at the five locked corners, from the
+whole sign-off run of ``.ci/run`` on a clean clone at commit b898bde
+(extracted core against the model fitted to it at the same corner).
 
 =======  ==============  ==========  ===========  ===========  ===========  ===========
 Corner   Gain extracted  Gain error  IIP3         IIP3 model   IIP2         IIP2 model
@@ -440,14 +440,16 @@ Corner   Gain extracted  Gain error  IIP3         IIP3 model   IIP2         IIP2
 =======  ==============  ==========  ===========  ===========  ===========  ===========
 tt       4.1005          0.0017      7.21         7.63         19.93        20.46
 ss_cold  4.1623          0.0003      6.08         6.54         19.24        19.83
+ss_hot   3.3430          0.0007      6.20         5.95         16.79        17.15
 ff_cold  4.7070          0.0127      8.49         9.06         21.30        22.00
+ff_hot   3.9780          0.0074      7.90         8.23         18.98        19.35
 =======  ==============  ==========  ===========  ===========  ===========  ===========
 
 Three limits of the model's form are known. The transistors' two IM3
 sidebands differ by about 4 dB (11.1 dBm below, 7.2 dBm above at tt),
 because the second-order terms at f2 - f1 move the bias, which a memoryless
 cubic cannot follow, so the fit takes the larger sideband. The model's IIP3
-still reads 0.4 to 0.6 dB above the transistors', because its common-mode
+still reads -0.25 to +0.57 dB from the transistors', because its common-mode
 cubic (about twice the differential one) reaches the differential load
 current through the unequal output admittances (gout_p 3.4 mS, gout_n
 1.06 mS), and real coefficients lose the phase with which it does so on the
@@ -459,6 +461,53 @@ one, which the passive mixer sees, and the model's IIP2 of the CS output
 alone (+24.2 dBm at tt against +17.8 dBm) is not claimed. The project row ``model_function`` holds
 the fitted model's gain at 1 GHz to the function row's 3 dB, so that the
 long records describe a working circuit.
+
+10.1 Long records
+-----------------
+
+The long records are made on the model by ``make records`` (model part
+run on 2026-12-23 at 16:42 UTC from the fit run ``build/records/fit``, with
+the transistor points of the record benches on the extracted core). The
+tables and plots are in the records folder, each naming its runs. The next
+table gives the model against the transistor points.
+
+=======  =========  ===========  ============  ============  =============
+Corner   Frequency  IIP3 model   IIP3          P1dB model    P1dB
+         (GHz)      (dBm)        extracted     (dBm)         extracted
+                                 (dBm)                       (dBm)
+=======  =========  ===========  ============  ============  =============
+tt       0.4        8.09         7.73          -1.31         -2.78
+tt       1.0        7.63         7.21          -0.99         -1.30
+tt       2.4, 2.5   6.12         5.64          +1.31         -1.88
+ss_cold  0.4        7.08         6.83          -2.29         -4.09
+ss_cold  1.0        6.55         6.08          -1.94         -3.57
+ss_cold  2.4, 2.5   4.89         4.42          none          -4.22
+=======  =========  ===========  ============  ============  =============
+
+IIP3 uses tones 100 MHz apart with the lower one at the frequency given
+(2.4 GHz at the band edge), and P1dB one tone (2.5 GHz at the band edge),
+settled for 1.5 us. The model follows the transistors' IIP3 across the band
+within 0.5 dB, optimistic throughout. Its compression is 0.3 to 1.8 dB
+optimistic up to 1 GHz and wrong at the band edge. The zero of the cubic
+terms turns their action on the tone away from antiphase, so at 2.5 GHz the
+model compresses at +1.31 dBm at tt and by no more than 0.88 dB at ss_cold
+(it expands above +2 dBm), against -1.88 and -4.22 dBm on the transistors.
+Compression figures near the band edge must be taken from the transistors.
+
+The wideband IIP2 record uses tones at 1.05 and 1.56 GHz (products at
+510 MHz and 2.61 GHz) and sweeps the output imbalance by scaling ``outp`` by
+1 + d and ``outn`` by 1 - d at every order, d from -0.08 to +0.08, which
+covers -1.2 to +1.6 dB at tt, wider than the 30 seeds (0.587 dB at tt,
+0.949 dB at ss_cold). The mixer is taken as ideal, so its wideband product
+is the LNA's differential product at f2 - f1. On the model the differential
+IIP2 falls by about 0.8 dB for each dB of imbalance (at tt +20.43 dBm at
+f2 - f1 and +20.60 dBm at f1 + f2 for the nominal 0.21 dB). The
+transistors read +22.46 and +19.71 dBm nominally, and two mismatch samples
+at +0.38 and -0.37 dB of imbalance move both by less than 0.4 dB. So the
+model is 2.0 dB pessimistic at f2 - f1 and 0.9 dB optimistic at f1 + f2,
+and the transistors' IIP2 depends less on the imbalance than the model's
+scaling suggests, because mismatch does not scale every order of an output
+alike.
 
 11. Planted faults
 ==================
@@ -515,8 +564,11 @@ Servo loop gain            25 to 30 dB   20.4 to 29.4 dB       ff_hot is lowest,
 13. Bench run time
 ==================
 
-The whole sign-off run of ``signoff/kosbal.toml`` took 11.7 minutes on 8
-cores, with 71 minutes of CPU time. The blocker bench takes about 8 minutes
+The whole of ``.ci/run`` took 29.7 minutes on 8 cores with 147 minutes of
+CPU time (clean clone at commit b898bde, with other runs sharing the
+machine). The model bench takes about 4 minutes per corner, most of it the
+three transistor transients, and the fault check 8.7 minutes, because
+signoff reruns each fault's row on one core. The blocker bench takes about 8 minutes
 per corner on the extracted core against 1.3 minutes on the schematic,
 because the extraction adds several hundred coupling capacitors. The
 analog configuration ``signoff/lna_core.toml`` takes about 10 s.

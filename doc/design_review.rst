@@ -468,12 +468,12 @@ part of it. The findings and what was done are kept in the next table.
    * - 40
      - minor
      - The design note said that the model's IIP3 is that of the worse
-       sideband, while it reads 0.4 to 0.6 dB above it. Setting b3_cm to
+       sideband, while it reads 0.4 to 0.6 dB above it at tt, ss_cold and ff_cold. Setting b3_cm to
        zero gives 7.213 dBm at tt, so the gap is the common-mode cubic
        reaching the differential load current through the unequal output
        admittances with its phase lost.
-     - The design note now gives that cause and the gap. The coefficients
-       were not changed.
+     - The design note now gives that cause and the gap (-0.25 to +0.57 dB
+       over the locked corners). The coefficients were not changed.
      - model bench prints both IIP3 figures at every corner
    * - 41
      - minor

@@ -283,8 +283,8 @@ sidebands differ by about 4 dB (+11.1 dBm at 2f1 - f2, +7.2 dBm at
 2f2 - f1), because the f2 - f1 product moves the CG source bias and the
 servo, which a memoryless cubic cannot follow. The fit now takes the larger
 of the two estimates, so the model's IIP3 is that of the worse sideband and
-lies 0.4 to 0.6 dB above the transistors' at tt, ss_cold and ff_cold
-(``make records``, fit run).
+lies -0.25 to +0.57 dB from the transistors' at the five locked corners
+(sign-off run of the clean clone at commit b898bde).
 
 1.16 Model IIP2 of each output
 ------------------------------
@@ -305,4 +305,5 @@ Run alone (``signoff run signoff/kosbal.toml --only faults``), the fault
 check first reran every row of the clean copy on one core to have the
 passing items, which took longer than signoff's 60 minutes, and both
 circuit faults were reported as errors. In a whole run the spec check
-provides those items.
+provides those items, and the fault check took 8.7 minutes (sign-off run
+of the clean clone at commit b898bde).

@@ -36,14 +36,17 @@ simulates its extracted netlist.
 ## 2. Results
 
 The figures below were made by `signoff run signoff/kosbal.toml` when
-`.ci/run` ran on a clean clone on 2026-12-23 (commit 7331439). The view
+`.ci/run` ran on a clean clone on 2026-12-23 (commit b898bde). The view
 "extracted" is the drawn `lna_core` from its extraction with the bias cells
-as schematics, and "transistors" marks the rows that the specification
-states for the whole circuit. Note that signoff itself prints "on the
-schematic" for every row of that run, because the bias cells stay
-schematics (pending row `view_label`). The table gives the worst corner of
-each row, and the run's verdict was `SIGNOFF OPEN`, with model_gain the one
-open item.
+as schematics, "transistors" marks the rows that the specification states
+for the whole circuit, and "model" the Verilog-A model fitted at the same
+corner. Note that signoff itself prints "on the schematic" for every row of
+that run, because the bias cells stay schematics (pending row
+`view_label`). The table gives the worst corner of each row. The run's
+verdict was `SIGNOFF PASS`, with its two planted circuit faults caught, and
+the stretch noise figure is printed as missed. The datasheet,
+`doc/datasheet.rst`, gives every figure with its source, the curves and the
+area.
 
 | Row | Figure | Limit | Worst corner | View |
 |---|---|---|---|---|
@@ -53,7 +56,7 @@ open item.
 | nf_stretch | 4.35 dB (missed) | at most 4.0 dB, tt | tt | extracted |
 | nf_rg (project row) | 5.24 dB, drawn gate resistance added | at most 5.5 dB | ss_hot | extracted |
 | blocker_imbalance | 0.53 dB | at most 1.0 dB | ff_cold | extracted |
-| iip3 | +6.09 dBm | at least -5 dBm | ss_cold | extracted |
+| iip3 | +6.08 dBm | at least -5 dBm | ss_cold | extracted |
 | iip3_stretch | +7.21 dBm | at least +4 dBm, tt | tt | extracted |
 | iip2_cs (project row) | +16.39 dBm | at least +16 dBm | ff_cold | extracted |
 | servo_pm | 73.2 deg | at least 60 deg | ss_cold | extracted |
@@ -63,7 +66,14 @@ open item.
 | startup | 15.4 mV | at most 50 mV | ff_hot | transistors, extracted |
 | balance_mismatch | 0.587 dB, 30 seeds | at most 1.0 dB | tt | extracted |
 | psr_0g4, psr_1g, psr_2g5 (project rows) | -5.70, -5.57, -4.98 dB | at most -4 dB | ff_cold | extracted |
-| model_gain | not built | at most 0.5 dB | | model |
+| model_gain | 0.0127 dB between model and transistors | at most 0.5 dB | ff_cold | model against extracted |
+| model_function (project row) | 3.34 dB, the model's gain at 1 GHz | at least 3.0 dB | ss_hot | model |
+
+The model bench also prints the model's IIP3 and differential IIP2 at 1.0
+and 1.1 GHz beside the transistors': +5.95 to +9.06 dBm against +6.08 to
++8.49 dBm, and +17.15 to +22.00 dBm against +16.79 to +21.30 dBm over the
+locked corners (*KOSBAL Design Note*, section 10). The long records of the
+model with their transistor points are in `doc/records/`.
 
 Every row at every locked corner, on the schematic and on the extracted
 core side by side, and every row at the eight crossing corners of the
@@ -73,8 +83,8 @@ row of the specification is met; the project's iip2_cs reads +15.84 dBm at
 ss, 1.14 V, -40 C with bcs passives and stays pending. The drawn core alone
 is signed off by `signoff run signoff/lna_core.toml` (kind analog: the kit's
 KLayout DRC, LVS by Magic and netgen, extraction, and its input conductance
-at 1 GHz), whose verdict in the same run was `SIGNOFF PASS`, with an area of
-77,946 um2. What is not met or not built yet is listed in
+at 1 GHz, and the planted layout fault), whose verdict in the same run was
+`SIGNOFF PASS`, with an area of 77,946 um2. What is not met or not built yet is listed in
 `signoff/pending`, which CI prints.
 
 ## 3. Commands
