@@ -524,8 +524,9 @@ replica_mp2_fingers    MP2 of replica_bias with    model_function           mode
                        79 fingers for 97, so M3                             2.964 dB on the transistors); 0.4 dB less
                        and M4 run at about four                             gain and 1.0 to 1.4 dB of imbalance at
                        fifths of their current                              every locked corner
-servo_cf_plate         CF of servo_ota drawn with  servo_pm                 phase margin below 60 deg
-                       the 20 um plate of CR
+servo_cf_plate         CF of servo_ota drawn with  servo_pm                 phase margin 52.7 deg at ss_cold and
+                       the 20 um plate of CR                                58.7 deg at ff_cold (73.2 and 75.7 deg
+                                                                            clean)
 rs_length_stale        RS1 and RS2 drawn at the    lvs of lna_core          rppd L = 3.21 um in the layout against
                        first circuit's 3.21 um                              2.889 um in the schematic
 =====================  ==========================  =======================  ==========================================
