@@ -25,7 +25,7 @@ from .record import (AC_FILE, ONE_TONE_STEP_MAX, TRANSIENT_FILE, TWO_TONE_STEP_M
                      emf_amplitude, frequency_label, level_label, read_currents,
                      second_order, step_for, third_order, tone_level, window_levels,
                      write_table)
-from .wrdata import read_wrdata
+from .wrdata import read_wrdata, sweep_index
 
 ROOT            = Path(__file__).resolve().parents[1]
 SETTLE_LIMIT_DB = 0.05
@@ -136,7 +136,7 @@ def _intercepts(waveforms, args, start, periods):
     tones = [f1, f2, 2 * f1 - f2, 2 * f2 - f1]
 
     # tone levels per file and output
-    levels = {"diff": [], "p": [], "n": [], "cs": [], "sum": []}
+    levels = {"diff": [], "p": [], "n": [], "cs": [], "diff_im2": []}
     for time, current_p, current_n in waveforms:
         for name, current in (("diff", current_p - current_n), ("p", current_p),
                               ("n", current_n)):
@@ -145,7 +145,7 @@ def _intercepts(waveforms, args, start, periods):
         found = phasors(time, current_n, [f1, f1 + f2], start, periods, args.base)
         levels["cs"].append([level_db(value) for value in found])
         found = phasors(time, current_p - current_n, [f1, f1 + f2], start, periods, args.base)
-        levels["sum"].append([level_db(value) for value in found])
+        levels["diff_im2"].append([level_db(value) for value in found])
 
     def column(name, index):
         return [row[index] for row in levels[name]]
@@ -160,7 +160,7 @@ def _intercepts(waveforms, args, start, periods):
         "iip3_p":  third_order("p"),
         "iip3_n":  third_order("n"),
         "iip2_cs": iip2(args.pin, column("cs", 0), column("cs", 1)),
-        "iip2":    iip2(args.pin, column("sum", 0), column("sum", 1)),
+        "iip2":    iip2(args.pin, column("diff_im2", 0), column("diff_im2", 1)),
     }
     highest = levels["cs"][int(np.argmax(args.pin))]
     return intercepts, highest[1] - highest[0]
@@ -270,7 +270,8 @@ def fit_model(folder, args, printed):
         data = read_wrdata(folder / name, complex=True)
         if len(data.vectors) != 2:
             raise ValueError(f"{name}: expected 2 complex vectors (v_p, v_n)")
-        outputs.append(output_admittance(args.freq, _at(data, index, args.freq), *load))
+        voltage = data.vectors[index][sweep_index(data.scale, args.freq)]
+        outputs.append(output_admittance(args.freq, voltage, *load))
 
     # transfer and input admittance
     data = read_wrdata(folder / "model_ac.txt", complex=True)
@@ -283,7 +284,8 @@ def fit_model(folder, args, printed):
     differential = (short_p - short_n) / voltage
     common = (short_p + short_n) / 2 / voltage
     fitted = fit_bandpass(sweep, differential, args.fit_start, args.fit_stop, args.freq)
-    ratio = _at_sweep(sweep, common / differential, args.freq)
+    point = sweep_index(sweep, args.freq)
+    ratio = complex(common[point] / differential[point])
     admittance = fit_admittance(sweep, -source / voltage - 2j * np.pi * sweep * args.cpad,
                                 args.fit_start, args.fit_stop)
 
@@ -390,17 +392,6 @@ def _figure(printed, name):
     if name not in printed:
         raise ValueError(f"the bench printed no {name}")
     return printed[name]
-
-
-def _at(data, index, frequency):
-    return _at_sweep(data.scale, data.vectors[index], frequency)
-
-
-def _at_sweep(sweep, values, frequency):
-    match = np.flatnonzero(np.abs(sweep - frequency) <= 1e-6 * frequency)
-    if match.size == 0:
-        raise ValueError(f"no sweep point at {frequency:g} Hz")
-    return complex(values[match[0]])
 
 
 # ------------------------------------------------------------
@@ -710,10 +701,8 @@ def _ac_point(path, frequency):
         raise ValueError(
             f"{path}: expected 2 complex vectors (i_p, i_n), found {len(data.vectors)}"
         )
-    match = np.flatnonzero(np.abs(data.scale - frequency) <= 1e-6 * frequency)
-    if match.size == 0:
-        raise ValueError(f"{path}: no ac point at {frequency:g} Hz")
-    return complex(data.vectors[0][match[0]]), complex(data.vectors[1][match[0]])
+    index = sweep_index(data.scale, frequency, f"{path}: no ac point")
+    return complex(data.vectors[0][index]), complex(data.vectors[1][index])
 
 
 def _window_periods(length, base):

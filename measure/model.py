@@ -7,6 +7,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .wrdata import sweep_index
+
 POLE_STEPS    = 61
 POLE_ROUNDS   = 6
 LOW_RANGE     = (1e5, 1e9)
@@ -86,7 +88,7 @@ def fit_bandpass(frequency, response, start, stop, reference):
         raise ValueError(f"low pole {low:g} Hz sits at the edge of its search range")
     if high < HIGH_RANGE[0] * 1.01:
         raise ValueError(f"high pole {high:g} Hz sits at the edge of its search range")
-    sign = math.copysign(1.0, _at(frequency, response, reference).real)
+    sign = math.copysign(1.0, response[sweep_index(frequency, reference)].real)
     return Bandpass(sign * 10 ** (level / 20), float(low), float(high), error)
 
 
@@ -218,10 +220,3 @@ def _checked_sweep(frequency, values):
     if not np.all(np.isfinite(values)) or np.any(values == 0):
         raise ValueError("values must be finite and non-zero")
     return frequency, values
-
-
-def _at(frequency, values, point):
-    match = np.flatnonzero(np.abs(frequency - point) <= 1e-6 * point)
-    if match.size == 0:
-        raise ValueError(f"no sweep point at {point:g} Hz")
-    return complex(values[match[0]])

@@ -14,7 +14,7 @@ from .deck import run_ngspice, write_deck
 from .gain import differential_gain_db, window_delta_db
 from .intercept import iip2, iip3, worst_intercept
 from .phasor import level_db, phasors
-from .wrdata import read_wrdata
+from .wrdata import read_wrdata, sweep_index
 
 SOURCE_OHMS       = 50.0
 DROP_DB           = 1.0
@@ -307,10 +307,7 @@ def ac_imbalance(path, frequencies):
         )
     result = []
     for frequency in frequencies:
-        match = np.flatnonzero(np.abs(data.scale - frequency) <= 1e-6 * frequency)
-        if match.size == 0:
-            raise ValueError(f"{path}: no ac point at {frequency:g} Hz")
-        index = match[0]
+        index = sweep_index(data.scale, frequency, f"{path}: no ac point")
         result.append(signed_imbalance_db(data.vectors[0][index], data.vectors[1][index]))
     return result
 

@@ -18,6 +18,14 @@ class WrData:
     scale_name: str
 
 
+def sweep_index(sweep, frequency, missing="no sweep point"):
+    """Index of the sweep point within 1e-6 of a frequency, or a ValueError."""
+    match = np.flatnonzero(np.abs(np.asarray(sweep) - frequency) <= 1e-6 * frequency)
+    if match.size == 0:
+        raise ValueError(f"{missing} at {frequency:g} Hz")
+    return int(match[0])
+
+
 def read_wrdata(path, complex=False):
     """Read a wrdata file written as `x1 a x2 b ...` (or `x re im ...`).
 
