@@ -307,3 +307,27 @@ passing items, which took longer than signoff's 60 minutes, and both
 circuit faults were reported as errors. In a whole run the spec check
 provides those items, and the fault check took 8.7 minutes (sign-off run
 of the clean clone at commit b898bde).
+
+1.18 Model records on the numerical floor
+-----------------------------------------
+
+The first ``make records-model`` stopped on its IIP3 record: above 1.6 GHz
+the model's IM3 slopes read 2.77 to 2.88 and its windows differed by
+0.13 dB, although a memoryless cubic gives exactly 3. At the transistor
+runs' 12 to 15 ps step the model's products at -30 dBm, about 75 dB below
+the tones, lay on the transient's numerical floor. The model runs of the
+IIP3 and IIP2 records take a 3 ps step, and a 1.5 ps step moves the
+2.4 GHz figure by 0.001 dB (design review, finding 38).
+
+1.19 Model compression at the band edge
+---------------------------------------
+
+With the zero of the cubic terms, which brought the model's IIP3 across the
+band within 0.5 dB of the transistors', the model's compression at 2.5 GHz
+went wrong: +1.31 dBm at tt against -1.88 dBm, and at ss_cold the gain
+drops by no more than 0.88 dB up to +12 dBm and then rises (``make
+records``, model part at 16:42 UTC). The zero turns the cubic's action on
+the tone away from antiphase (53 degrees at 2.5 GHz with f3 at 1.90 GHz).
+No fix was taken in this session. The records list the point as not
+measured, and compression near the band edge is taken from the
+transistors (pending row ``model_form``).
