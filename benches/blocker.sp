@@ -13,23 +13,25 @@
 .param vdd=1.2
 Vdd    vdd   0     {vdd}
 
-* -40 dBm wanted tone at 1.0 GHz and a blocker of blocker_dbm at 1.7 GHz.
-* The blocker EMF is scaled from 0.2 V at -10 dBm, so that the default
-* gives exactly 0.2 V.
+* -40 dBm wanted tone at 1.0 GHz and a blocker of blocker_dbm at 1.7 GHz,
+* stepped on at 50 ns. The blocker EMF is scaled from 0.2 V at -10 dBm, so
+* that the default gives exactly 0.2 V.
 .param blocker_dbm=-10
 Vsrc   src   blk   dc 0 ac 1 sin(0 6.325m 1e9)
-Vblk   blk   0     dc 0 sin(0 {0.2 * pow(10, (blocker_dbm + 10) / 20)} 1.7e9)
+Vblk   blk   0     dc 0 sin(0 {0.2 * pow(10, (blocker_dbm + 10) / 20)} 1.7e9 50n)
 
 * The slowest bias node under the blocker is the M4 gate, which settles
-* with a time constant of up to 330 ns. The first window starts after
-* five of those, and the second one more later, so a drift that is
-* still running shows up as a difference between the two.
+* with a time constant of up to 330 ns. The first settled window starts
+* 1.7 us after the step and the second one 350 ns later, so a drift that
+* is still running shows up as a difference between the two. The windows
+* before them, from the step on, give the onset figure.
 .control
 * small-signal output currents at 1 GHz
 ac lin 1 1e9 1e9
 wrdata blocker_ac.txt i(vprobp) i(vprobn)
 
 save i(vprobp) i(vprobn) v(rfin) v(xdut.xcore.d1) v(xdut.xcore.s2) v(xdut.xcore.d2)
+save v(xdut.csd) v(xdut.vb4)
 *@units M1
 save @n.xdut.xcore.{unit}.nsg13_lv_nmos[vds] @n.xdut.xcore.{unit}.nsg13_lv_nmos[vdss]
 *@end
@@ -38,14 +40,21 @@ save @n.xdut.xcore.{unit}.nsg13_lv_pmos[vds] @n.xdut.xcore.{unit}.nsg13_lv_pmos[
 *@end
 save @n.xdut.xbias.xmp1.nsg13_lv_pmos[vds] @n.xdut.xbias.xmp1.nsg13_lv_pmos[vdss]
 save @n.xdut.xbias.xmn1.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn1.nsg13_lv_nmos[vdss]
-tran 10p 2060n 1690n
+tran 10p 2110n 40n
 wrdata blocker.txt i(vprobp) i(vprobn)
+
+* csd excursion from its level before the step
+meas tran csd_before_v find v(xdut.csd) at=45n
+meas tran csd_low_v    min  v(xdut.csd) from=50n to=1750n
+meas tran csd_high_v   max  v(xdut.csd) from=50n to=1750n
+let csd_step_mv = 1e3 * max(abs(csd_low_v - csd_before_v), abs(csd_high_v - csd_before_v))
+print csd_step_mv
 
 * CG drain headroom in the second window
 let vds1 = v(xdut.xcore.d1) - v(rfin)
 let vsd2 = v(xdut.xcore.s2) - v(xdut.xcore.d2)
-meas tran vds1_min_v min vds1 from=2050n to=2060n
-meas tran vsd2_min_v min vsd2 from=2050n to=2060n
+meas tran vds1_min_v min vds1 from=2100n to=2110n
+meas tran vsd2_min_v min vsd2 from=2100n to=2110n
 
 * Saturation margins at the blocker peaks, of the worst unit for M1 and
 * M2. The PSP model gives vds and vdss of a PMOS as source-drain
@@ -62,10 +71,10 @@ let cg2    = (cg2 + margin - abs(cg2 - margin)) / 2
 *@end
 let mp1 = @n.xdut.xbias.xmp1.nsg13_lv_pmos[vds] - @n.xdut.xbias.xmp1.nsg13_lv_pmos[vdss]
 let mn1 = @n.xdut.xbias.xmn1.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmn1.nsg13_lv_nmos[vdss]
-meas tran cg1_vds_margin_v min cg1 from=2050n to=2060n
-meas tran cg2_vds_margin_v min cg2 from=2050n to=2060n
-meas tran mp1_vds_margin_v min mp1 from=2050n to=2060n
-meas tran mn1_vds_margin_v min mn1 from=2050n to=2060n
+meas tran cg1_vds_margin_v min cg1 from=2100n to=2110n
+meas tran cg2_vds_margin_v min cg2 from=2100n to=2110n
+meas tran mp1_vds_margin_v min mp1 from=2100n to=2110n
+meas tran mn1_vds_margin_v min mn1 from=2100n to=2110n
 .endc
 
 .end

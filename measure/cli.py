@@ -70,10 +70,22 @@ def run_blocker(args):
         for start in args.starts
     ]
     delta = window_delta_db(windows[0], windows[1])
+    settled = imbalance_db(*windows[1])
     figures = {
-        "imbalance_db":    imbalance_db(*windows[1]),
-        "window_delta_db": delta,
+        "imbalance_db":         settled,
+        "imbalance_settled_db": settled,
+        "window_delta_db":      delta,
     }
+
+    # From the blocker's step on, every window up to the first settled one
+    # is judged too, and the row takes the worse of the two figures.
+    if args.onset is not None:
+        onset, worst_at = _onset_imbalance(time, current_p, current_n, args, periods)
+        figures.update(
+            imbalance_db=max(settled, onset),
+            imbalance_onset_db=onset,
+            onset_worst_ns=(worst_at - args.onset) * 1e9,
+        )
 
     # path moves against the ac point
     if args.ac is not None:
@@ -93,6 +105,24 @@ def run_blocker(args):
             f"the bench was not settled"
         )
     return figures, failure
+
+
+def _onset_imbalance(time, current_p, current_n, args, periods):
+    """Worst imbalance of the windows from the onset to the first settled window."""
+    count = (args.starts[0] - args.onset) / args.length
+    if count < 1 or abs(count - round(count)) > 1e-6 * count:
+        raise ValueError(
+            f"onset {args.onset:g} s is not a whole number of {args.length:g} s "
+            f"windows before the first settled window at {args.starts[0]:g} s"
+        )
+    worst, worst_at = -1.0, None
+    for index in range(round(count)):
+        start = args.onset + index * args.length
+        value = imbalance_db(*_tone(time, current_p, current_n, args.freq, start,
+                                    periods, args.base))
+        if value > worst:
+            worst, worst_at = value, start
+    return worst, worst_at
 
 
 def run_twotone(args):
@@ -786,6 +816,9 @@ def build_parser():
                               "(wrdata FILE i_p i_n of an ac analysis)")
     blocker.add_argument("--vemf", type=_value,
                          help="wanted tone EMF amplitude (V), with --ac")
+    blocker.add_argument("--onset", type=_value,
+                         help="blocker step (s): every window from here to the "
+                              "first settled one is judged too")
     blocker.set_defaults(run=run_blocker)
 
     twotone = commands.add_parser(

@@ -142,6 +142,71 @@ def test_blocker_length_off_base_periods(signoff_dir, capsys):
     assert "whole number" in error
 
 
+def write_onset(folder, dip_p, dip_n):
+    """Blocker stepped on at 10 ns; each output dips in the 20 to 30 ns window."""
+    time = jittered_time(60e-9, 2e-12)
+    window = (time >= 20e-9) & (time < 30e-9)
+    blocked = time >= 10e-9
+    current_p = tone(time, 10e-3, F1) * np.where(window, dip_p, 1.0)
+    current_n = -tone(time, 9e-3, F1) * np.where(window, dip_n, 1.0)
+    current_p += blocked * tone(time, 40e-3, BLOCKER)
+    current_n -= blocked * tone(time, 38e-3, BLOCKER, 0.2)
+    return write_wrdata(folder / "blocker.txt", time, current_p, current_n)
+
+
+ONSET_ARGS = ["blocker", "blocker.txt", "--freq", "1g", "--base", "100meg",
+              "--starts", "40n", "50n", "--length", "10n", "--onset", "10n"]
+
+
+@pytest.mark.parametrize("dip_p, dip_n", [(0.8, 1.0), (1.0, 1.25)])
+def test_blocker_onset_worst_window(signoff_dir, capsys, dip_p, dip_n):
+    write_onset(signoff_dir, dip_p, dip_n)
+
+    code, figures, error = run(ONSET_ARGS, capsys)
+
+    assert code == 0, error
+    settled = 20 * math.log10(10 / 9)
+    onset = abs(20 * math.log10(10 * dip_p / (9 * dip_n)))
+    assert figures["imbalance_settled_db"] == pytest.approx(settled, abs=1e-3)
+    assert figures["imbalance_onset_db"] == pytest.approx(onset, abs=1e-3)
+    assert figures["imbalance_db"] == pytest.approx(max(settled, onset), abs=1e-3)
+    assert figures["onset_worst_ns"] == pytest.approx(10.0, abs=1e-6)
+
+
+def test_blocker_onset_settled_is_worse(signoff_dir, capsys):
+    write_onset(signoff_dir, 1.0, 1.0)
+    argv = ONSET_ARGS[:-1] + ["20n"]
+
+    code, figures, error = run(argv, capsys)
+
+    assert code == 0, error
+    assert figures["imbalance_onset_db"] < figures["imbalance_settled_db"] + 1e-6
+    assert figures["imbalance_db"] == pytest.approx(figures["imbalance_settled_db"], abs=1e-9)
+
+
+@pytest.mark.parametrize("onset", ["45n", "15n"])
+def test_blocker_onset_off_the_window_grid(signoff_dir, capsys, onset):
+    write_onset(signoff_dir, 0.8, 1.0)
+    argv = ONSET_ARGS[:-1] + [onset]
+
+    code, figures, error = run(argv, capsys)
+
+    assert code != 0
+    assert figures == {}
+    assert "whole number" in error
+
+
+def test_blocker_onset_before_the_data(signoff_dir, capsys):
+    write_onset(signoff_dir, 0.8, 1.0)
+    argv = ONSET_ARGS[:-2] + ["--onset=-10n"]
+
+    code, figures, error = run(argv, capsys)
+
+    assert code != 0
+    assert figures == {}
+    assert "outside the data" in error
+
+
 def write_ac(folder, current_p, current_n, frequencies=(0.9e9, 1.0e9, 1.1e9)):
     path = folder / "blocker_ac.txt"
     rows = [
