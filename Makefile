@@ -20,8 +20,8 @@ CROSSING_JOBS    ?= 3
 # VIEW=schematic simulates the schematics where a layout is listed too
 VIEW ?= configured
 
-.PHONY: all netlist layout model results test signoff check crossings locked curves \
-        blocker-sweep datasheet-plots records records-points records-model clean
+.PHONY: all netlist layout model results test signoff check crossings locked mismatch \
+        curves blocker-sweep datasheet-plots records records-points records-model clean
 
 all: results
 
@@ -122,6 +122,23 @@ locked: netlist layout model
 	$(PYTHON) doc/corner_table.py build/locked/schematic build/locked/extracted \
 	    --config $(CONFIG) --corners $(LOCKED_CORNERS) --title "KOSBAL Locked Corners" \
 	    --output doc/locked.rst --part
+
+# The blocker, two-tone and servo benches over the 30 fixed seeds of the
+# balance row, outside CI, on the drawn core. The rows of the mismatch
+# configuration hold each seed; a miss is recorded in the table and does
+# not stop the target.
+MISMATCH_CONFIG  := mismatch/kosbal.toml
+MISMATCH_OUT     := build/mismatch
+MISMATCH_CORNERS := tt,ff_cold,ff_hv_cold_wcs
+MISMATCH_JOBS    ?= 3
+
+mismatch: netlist layout model
+	@mkdir -p build
+	signoff sim $(MISMATCH_CONFIG) blocker twotone servo --corner $(MISMATCH_CORNERS) \
+	    --samples 30 -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT) > build/mismatch.log 2>&1 || true
+	@tail -n 3 build/mismatch.log
+	$(PYTHON) doc/mismatch_table.py $(MISMATCH_OUT) --config $(MISMATCH_CONFIG) \
+	    --title "KOSBAL Mismatch" --output doc/mismatch.rst --part
 
 # Curves of the ac and noise benches at the locked and crossing corners,
 # one run of the crossing configuration, which holds both. A missed row
