@@ -99,25 +99,28 @@ The commands are the following.
 | `make check` | builds the netlists and the layout, runs the Python tests, runs `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending` |
 | `make crossings` | every bench at the eight crossing corners of `crossings/kosbal.toml`, outside CI; writes `doc/crossings.rst` (`VIEW=schematic` for the schematic) |
 | `make locked` | every bench at the locked corners on the schematic and the extracted core; writes `doc/locked.rst` |
+| `make mismatch` | the blocker, two-tone and servo benches over the 30 fixed seeds of the balance row at tt, ff_cold and ff, 1.26 V, -40 C with wcs passives (`mismatch/kosbal.toml`), outside CI; writes `doc/mismatch.rst` |
 | `make layout-png` | renders `doc/lna_core_layout.png` from the built GDS |
 | `make curves` | the ac and noise benches at the locked and crossing corners on the extracted core, into `build/curves/` |
 | `make blocker-sweep` | the blocker bench at tt and ff_cold for blocker levels of -25 to -5 dBm, into `build/blocker_sweep/` |
 | `make records` | the long records: `records-points` runs the record benches of `records/kosbal.toml` on the extracted core (about 2 hours on 2 cores), `records-model` fits the model at tt, ss_cold and ff_cold, sweeps it and writes the tables and plots of `doc/records/` |
 | `make datasheet-plots` | draws the curves of those two runs into `doc/datasheet/` as PNGs, each with a CSV of its figures |
 
-`make check` is the test command, and `.ci/run` installs what it needs and
-calls it. It passes with an empty `HOME`.
+`make check` is the test command. `.ci/run` makes a fresh virtual
+environment in `build/venv`, installs into it every Python package that the
+project imports (pytest, NumPy and matplotlib), and calls `make check` from
+it, so that a package already on the machine cannot hide a missing install
+step. It passes with an empty `HOME`.
 
 ## 4. Required tools
 
 The flow needs ngspice 45, xschem, Magic, KLayout with its Python module in
-`$PYTHON_EXE`, Python 3 with NumPy and pytest, OpenVAF, GNU make and the IHP SG13G2
-kit under `PDK_ROOT`. The sign-off tool `signoff` must be installed on the
+`$PYTHON_EXE`, Python 3 with its `venv` module, NumPy, matplotlib and pytest,
+OpenVAF, GNU make and the IHP SG13G2 kit under `PDK_ROOT`. The sign-off tool `signoff` must be installed on the
 machine. It is the project's sign-off and judges every row of the
 specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is on the pending list, which
-is not a sign-off. `make model` needs OpenVAF, and `make records` and
-`make datasheet-plots` need matplotlib. The IP contains no logic, so there
+is not a sign-off. `make model` needs OpenVAF. The IP contains no logic, so there
 is no logic bench, no logic fault and no OpenROAD flow.
 
 ## 5. Contents
@@ -136,5 +139,6 @@ The repository holds the following.
 | `char/` | CG device characterisation decks (`tclsh char/run.tcl OUTDIR`) |
 | `signoff/` | sign-off configurations of KOSBAL and of the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
+| `mismatch/` | the configuration of the mismatch runs of the blocker, two-tone and servo benches, run outside CI |
 | `records/` | the configuration of the long records on the transistors, run outside CI |
 | `doc/` | datasheet (`doc/datasheet.rst`) with its curves, design note with its generated corner tables, characterisation, design review, failure notes, the layout picture, and the long records in `doc/records/` |
