@@ -18,6 +18,27 @@ op
 let csd_err_mv = (v(csd) - v(vdd) / 2) * 1e3
 print csd_err_mv
 
+* saturation margins of the OTA devices at the settled point, in mV
+let mt0_margin_mv = (@n.xservo.xmt0.nsg13_lv_pmos[vds] - @n.xservo.xmt0.nsg13_lv_pmos[vdss]) * 1e3
+let mt1_margin_mv = (@n.xservo.xmt1.nsg13_lv_pmos[vds] - @n.xservo.xmt1.nsg13_lv_pmos[vdss]) * 1e3
+let ma_margin_mv  = (@n.xservo.xma.nsg13_lv_pmos[vds]  - @n.xservo.xma.nsg13_lv_pmos[vdss])  * 1e3
+let mb_margin_mv  = (@n.xservo.xmb.nsg13_lv_pmos[vds]  - @n.xservo.xmb.nsg13_lv_pmos[vdss])  * 1e3
+let mc_margin_mv  = (@n.xservo.xmc.nsg13_lv_nmos[vds]  - @n.xservo.xmc.nsg13_lv_nmos[vdss])  * 1e3
+let md_margin_mv  = (@n.xservo.xmd.nsg13_lv_nmos[vds]  - @n.xservo.xmd.nsg13_lv_nmos[vdss])  * 1e3
+print mt0_margin_mv mt1_margin_mv ma_margin_mv mb_margin_mv mc_margin_mv md_margin_mv
+let servo_margin_mv = mt0_margin_mv
+foreach margin mt1_margin_mv ma_margin_mv mb_margin_mv mc_margin_mv md_margin_mv
+  let servo_margin_mv = (servo_margin_mv + $margin - abs(servo_margin_mv - $margin)) / 2
+end
+print servo_margin_mv
+
+* OTA nodes at the settled point
+let tail_v = v(xservo.tail)
+let vb4_v  = v(vb4s)
+let vb4r_v = v(vb4r)
+let csd_v  = v(csd)
+print tail_v vb4_v vb4r_v csd_v
+
 * voltage injection
 alter vtian acmag=1
 alter itian acmag=0

@@ -13,43 +13,40 @@ servo_ota.sch  Servo OTA holding the CS drain at half supply
 ------------------------------------------------------------------------} -560 -760 0 0 0.4 0.4 {}
 T {Pins} -560 -534 0 0 0.3 0.3 {}
 T {Sense and reference dividers} 0 -534 0 0 0.3 0.3 {}
-T {senses 2/3 of csd
+T {senses 5/6 of csd
 far above the CS
-drain impedance} 200 -360 0 0 0.2 0.2 {}
+drain impedance, 15 um
+segments put the sense
+pole near 20 MHz} 200 -360 0 0 0.2 0.2 {}
 T {0.12 pF, keeps RF off
 the OTA input} 480 -400 0 0 0.2 0.2 {}
-T {vdd / 3 reference, inputs
-near 0.4 V leave vb4 room
-up to 0.75 V at ff_hot
+T {5/12 vdd reference, inputs
+near 0.5 V put the tail midway
+between MT1 and MB saturation
+(vb4 up to 0.7 V at ff_hot)
 same rhigh as the sense
 divider, so corner and
 temperature cancel} 200 40 0 0 0.2 0.2 {}
 T {0.6 pF, reference decoupling} 480 120 0 0 0.2 0.2 {}
 T {Tail mirror} 1000 -534 0 0 0.3 0.3 {}
-T {ibn diode, 10 uA} 1420 -400 0 0 0.2 0.2 {}
-T {2x, 20 uA tail} 1820 -400 0 0 0.2 0.2 {}
+T {ibn diode, 10 uA
+L = 0.5 um as MT1} 1420 -400 0 0 0.2 0.2 {}
+T {2x, 20 uA tail, VDSAT of
+0.09 to 0.14 V leaves 50 mV
+at 1.14 V and ss} 1820 -400 0 0 0.2 0.2 {}
 T {Input pair and load} 1000 -234 0 0 0.3 0.3 {}
-T {PMOS pair, inputs near 0.4 V
-L = 1 um for offset, small gate
-keeps the sense pole above 7 MHz} 1820 -60 0 0 0.2 0.2 {}
+T {PMOS pair, inputs near 0.5 V
+W/L = 48 for low VSG and VDSAT,
+gate area of a 12 um x 1 um pair
+for offset and the sense pole} 1820 -60 0 0 0.2 0.2 {}
 T {mirror load
 L = 4 um for output resistance} 1820 120 0 0 0.2 0.2 {}
-T {output into vb4r
-loop gain 20 to 30 dB} 2240 60 0 0 0.2 0.2 {}
-N 60 -350 60 -335 {}
-N 60 -335 60 -320 {}
-N 60 -260 60 -245 {}
-N 60 -245 60 -230 {}
+T {output into vb4r, rppd so that
+the loop gain holds 25 to 31 dB
+over temperature and passives} 2240 60 0 0 0.2 0.2 {}
 N 60 -430 60 -410 {}
-N 60 -170 60 -150 {}
 N 420 -370 420 -350 {}
 N 420 -290 420 -270 {}
-N 60 -50 60 -30 {}
-N 60 30 60 45 {}
-N 60 45 60 60 {}
-N 60 120 60 135 {}
-N 60 135 60 150 {}
-N 60 210 60 230 {}
 N 420 150 420 170 {}
 N 420 230 420 250 {}
 N 1280 -430 1280 -410 {}
@@ -92,50 +89,40 @@ C {opin.sym} -480 -320 0 0 {name=p4 lab=vb4 sim_pinnumber=4}
 C {iopin.sym} -480 -280 0 0 {name=p5 lab=vdd sim_pinnumber=5}
 C {iopin.sym} -480 -240 0 0 {name=p6 lab=vss sim_pinnumber=6}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -380 0 0 {name=MT0
-l=1u
-w=8u
-ng=2
+l=0.5u
+w=64u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -380 0 0 {name=MT1
-l=1u
-w=16u
-ng=4
+l=0.5u
+w=128u
+ng=32
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/rhigh.sym} 60 -380 0 0 {name=RA
 w=0.5u
-l=30u
+l=15u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=89k
+value=44.6k
 }
-C {sg13g2_pr/rhigh.sym} 60 -290 0 0 {name=RB1
+C {sg13g2_pr/rhigh.sym} 60 -260 0 0 {name=RB[4:0]
 w=0.5u
-l=30u
+l=15u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=89k
-}
-C {sg13g2_pr/rhigh.sym} 60 -200 0 0 {name=RB2
-w=0.5u
-l=30u
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=89k
+value=44.6k
 }
 C {sg13g2_pr/cap_cmim.sym} 420 -320 0 1 {name=CF
 model=cap_cmim
@@ -144,35 +131,25 @@ l=9u
 m=1
 spiceprefix=X
 }
-C {sg13g2_pr/rhigh.sym} 60 0 0 0 {name=RC1
+C {sg13g2_pr/rhigh.sym} 60 0 0 0 {name=RC[6:0]
 w=0.5u
-l=30u
+l=15u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=89k
+value=44.6k
 }
-C {sg13g2_pr/rhigh.sym} 60 90 0 0 {name=RC2
+C {sg13g2_pr/rhigh.sym} 60 150 0 0 {name=RE[4:0]
 w=0.5u
-l=30u
+l=15u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=89k
-}
-C {sg13g2_pr/rhigh.sym} 60 180 0 0 {name=RE
-w=0.5u
-l=30u
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=89k
+value=44.6k
 }
 C {sg13g2_pr/cap_cmim.sym} 420 200 0 1 {name=CR
 model=cap_cmim
@@ -182,17 +159,17 @@ m=1
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -40 0 0 {name=MA
-l=1u
-w=12u
-ng=3
+l=0.5u
+w=24u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -40 0 0 {name=MB
-l=1u
-w=12u
-ng=3
+l=0.5u
+w=24u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -213,26 +190,26 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/rhigh.sym} 2100 80 0 0 {name=RO
+C {sg13g2_pr/rppd.sym} 2100 80 0 0 {name=RO
 w=0.5u
-l=8.4u
-model=rhigh
+l=34u
+model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=25.2k
+value=17.6k
 }
-C {lab_pin.sym} 60 -335 0 0 {name=l1 sig_type=std_logic lab=csf}
-C {lab_pin.sym} 60 -245 0 0 {name=l2 sig_type=std_logic lab=rb}
+C {lab_pin.sym} 60 -350 0 0 {name=l1 sig_type=std_logic lab=csf}
+C {lab_pin.sym} 60 -290 0 0 {name=l2 sig_type=std_logic lab=csf,sb[3:0]}
 C {lab_pin.sym} 60 -430 0 1 {name=l3 sig_type=std_logic lab=csd}
-C {lab_pin.sym} 60 -150 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 60 -230 0 1 {name=l4 sig_type=std_logic lab=sb[3:0],vss}
 C {lab_pin.sym} 420 -370 0 1 {name=l5 sig_type=std_logic lab=csf}
 C {lab_pin.sym} 420 -270 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 60 -50 0 1 {name=l7 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 60 45 0 0 {name=l8 sig_type=std_logic lab=rc1}
-C {lab_pin.sym} 60 135 0 0 {name=l9 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 60 230 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 60 -30 0 1 {name=l7 sig_type=std_logic lab=vdd,rc[5:0]}
+C {lab_pin.sym} 60 30 0 0 {name=l8 sig_type=std_logic lab=rc[5:0],ref}
+C {lab_pin.sym} 60 120 0 0 {name=l9 sig_type=std_logic lab=ref,re[3:0]}
+C {lab_pin.sym} 60 180 0 1 {name=l10 sig_type=std_logic lab=re[3:0],vss}
 C {lab_pin.sym} 420 150 0 1 {name=l11 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 420 250 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 -430 0 1 {name=l13 sig_type=std_logic lab=vdd}
