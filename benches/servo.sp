@@ -18,7 +18,9 @@ op
 let csd_err_mv = (v(csd) - v(vdd) / 2) * 1e3
 print csd_err_mv
 
-* saturation margins of the OTA devices at the settled point, in mV
+* saturation margins of the OTA devices at the settled point, in mV. The
+* PSP model gives vds and vdss of a PMOS as source-drain magnitudes, so one
+* expression serves both types.
 let mt0_margin_mv = (@n.xservo.xmt0.nsg13_lv_pmos[vds] - @n.xservo.xmt0.nsg13_lv_pmos[vdss]) * 1e3
 let mt1_margin_mv = (@n.xservo.xmt1.nsg13_lv_pmos[vds] - @n.xservo.xmt1.nsg13_lv_pmos[vdss]) * 1e3
 let ma_margin_mv  = (@n.xservo.xma.nsg13_lv_pmos[vds]  - @n.xservo.xma.nsg13_lv_pmos[vdss])  * 1e3

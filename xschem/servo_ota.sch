@@ -17,7 +17,7 @@ T {senses 5/6 of csd
 far above the CS
 drain impedance, 15 um
 segments put the sense
-pole near 20 MHz} 200 -360 0 0 0.2 0.2 {}
+pole near 20 MHz at tt} 200 -360 0 0 0.2 0.2 {}
 T {0.12 pF, keeps RF off
 the OTA input} 480 -400 0 0 0.2 0.2 {}
 T {5/12 vdd reference, inputs
