@@ -124,7 +124,8 @@ locked: netlist layout model
 	    --output doc/locked.rst --part
 
 # The blocker, two-tone and servo benches over the 30 fixed seeds of the
-# balance row, outside CI, on the drawn core. The rows of the mismatch
+# balance row, outside CI, on the drawn core (VIEW=schematic for the
+# schematic, about a fifth of the run time). The rows of the mismatch
 # configuration hold each seed; a miss is recorded in the table and does
 # not stop the target.
 MISMATCH_CONFIG  := mismatch/kosbal.toml
@@ -135,7 +136,8 @@ MISMATCH_JOBS    ?= 3
 mismatch: netlist layout model
 	@mkdir -p build
 	signoff sim $(MISMATCH_CONFIG) blocker twotone servo --corner $(MISMATCH_CORNERS) \
-	    --samples 30 -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT) > build/mismatch.log 2>&1 || true
+	    --samples 30 -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT) \
+	    $(if $(filter schematic,$(VIEW)),--schematic) > build/mismatch.log 2>&1 || true
 	@tail -n 3 build/mismatch.log
 	$(PYTHON) doc/mismatch_table.py $(MISMATCH_OUT) --config $(MISMATCH_CONFIG) \
 	    --title "KOSBAL Mismatch" --output doc/mismatch.rst --part
