@@ -6,9 +6,11 @@
 .include ../spice/kosbal.spice
 .include io.spice
 
-* the bias cells as plain netlists, so that only the core is extracted
+* the bias cells and the supply filter as plain netlists, so that only
+* the core is extracted
 .include ../build/replica_bias.spice
 .include ../build/servo_ota.spice
+.include ../build/supply_filter.spice
 
 .param vdd=1.2
 Vdd    vdd   0     {vdd}

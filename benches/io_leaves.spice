@@ -3,8 +3,8 @@
 * ----------------------------------------------------------------------
 
 * The servo loop is broken between servo_ota and lna_core, so this
-* file places the three leaves as the top level does, with the vb4
-* net split into vb4s (OTA side) and vb4 (core side).
+* file places the leaves and the supply filter as the top level does,
+* with the vb4 net split into vb4s (OTA side) and vb4 (core side).
 
 Rsrc   src   srcb  50    noisy=0
 Cblock srcb  rfin  100p
@@ -21,6 +21,7 @@ Cloadn outn  0     250f
 Iref   vdd   iref  20u
 Rref   vdd   iref  1meg
 
-xcore  rfin outp outn vg1 vg2 vb3 vb4 csd s1r s2r vdd 0  lna_core
-xbias  iref vg1 vg2 vb3 vb4r ibn s1r s2r vdd 0         replica_bias
-xservo csd vb4r ibn vb4s vdd 0                          servo_ota
+xfilt  vdd vddf 0                                       supply_filter
+xcore  rfin outp outn vg1 vg2 vb3 vb4 csd s1r s2r vddf 0  lna_core
+xbias  iref vg1 vg2 vb3 vb4r ibn s1r s2r vddf 0         replica_bias
+xservo csd vb4r ibn vb4s vddf 0                          servo_ota

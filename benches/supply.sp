@@ -20,6 +20,11 @@ Lpin   vpad  vdd   {lpin}
 Vsrc   src   0     dc 0 ac 0
 
 .control
+* DC drop across the supply filter
+op
+let vddf_drop_mv = (v(vdd) - v(xdut.vddf)) * 1e3
+print vddf_drop_mv
+
 * ripple, then the wanted signal, per volt of EMF
 alter vrip acmag=1
 ac lin 211 0.4e9 2.5e9

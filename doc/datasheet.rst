@@ -38,7 +38,7 @@ outn   current output  none inside the IP           mixer virtual ground at mid-
                                                     inside by C5
 iref   bias input      0.37 V at tt                 20 uA reference current into the pin, which
                                                     sinks it to vss through an NMOS diode
-vdd    supply          1.14 to 1.26 V               supply, with no local decoupling (section 5)
+vdd    supply          1.14 to 1.26 V               supply, through the IP's own RC filter (section 5)
 vss    ground          0 V                          ground
 =====  ==============  ===========================  ==================================================
 
@@ -114,9 +114,10 @@ drawing (245.81 um by 317.1 um in the GDS that ``make layout`` writes),
 reported as ``lna_core.area_um2`` by ``signoff run`` on the configuration
 of the drawn core in the clean-clone CI run at commit b898bde, whose
 verdict was ``SIGNOFF PASS``. The bias
-cells ``replica_bias`` and ``servo_ota`` are not drawn. Their area is an
-estimate from their devices, and the whole IP's area is given in the next
-table as the drawn core plus that estimate.
+cells ``replica_bias`` and ``servo_ota`` and the supply filter
+``supply_filter`` are not drawn. Their area is an estimate from their
+devices, and the whole IP's area is given in the next table as the drawn
+core plus that estimate.
 
 ==============  ========  ========  ==========  ==========  ================
 Cell            MOS       MIM       Resistors   Total       Basis
@@ -125,7 +126,8 @@ Cell            MOS       MIM       Resistors   Total       Basis
 lna_core                                        77,946      drawn
 replica_bias    820.7     800.0     373.6       1,994.3     estimate
 servo_ota       110.4     481.0     94.2        685.6       estimate
-Whole IP                                        80,625.9    estimate
+supply_filter   11,454.4            66.0        11,520.4    estimate
+Whole IP                                        92,146.3    estimate
 ==============  ========  ========  ==========  ==========  ================
 
 The estimate was made by ``doc/area_estimate.py`` from the leaf netlists
@@ -138,8 +140,11 @@ A MIM capacitor counts its plate and a resistor its body, W x L each. Wells,
 ties, guard rings, spacing and wiring are not counted. The same count
 gives 35,893.4 um2 for ``lna_core``, whose drawing is 2.17 times that. A
 drawn ``replica_bias`` and ``servo_ota`` will therefore take more than the
-estimate, about 5,820 um2 if they grow by the core's ratio, which would
-make the whole IP about 83,766 um2.
+estimate, about 5,820 um2 if they grow by the core's ratio. The supply
+filter is a dense array of eight decap units and six resistor stripes with
+no signal wiring, and its drawing is estimated at about 16,800 um2 (the
+units' gate pitch, gate contacts at both finger ends and a substrate tie
+between rows), which would make the whole IP about 100,600 um2.
 
 4. Figures
 ==========
@@ -315,19 +320,21 @@ supply ramp, at every corner.
 The supply rejection rows drive a small-signal source in series with the
 supply, through a pin model of 1 nH and 0.5 ohm, and compare the
 differential output current per volt of ripple with that per volt of
-source EMF. With the pin model shorted the same bench reads -6.985 dB
-(ss_hot, 0.4 GHz) to -5.582 dB (ff_cold, 2.5 GHz) at the locked corners on
-the extracted core, close to the rows' own figures.
+source EMF. The leaves run from an RC filter of the IP's own, 5 ohm of rppd
+from the vdd pin and 121 pF of NMOS decap to vss. The decap and the pin
+inductance resonate at about 0.46 GHz, and the filter's resistance
+overdamps that resonance, so that the ripple at the output falls steadily
+from 0.1 to 5 GHz. With the pin model shorted the same bench reads -10.96,
+-17.43 and -25.03 dB at 0.4, 1 and 2.5 GHz at ff_cold, the worst locked
+corner, on the extracted core. The filter drops 16 to 18 mV at the locked
+corners, which lowers the gain at 1 GHz by about 0.04 dB.
 
-The core has no local supply decoupling. A MIM decap from vdd to vss
-forms a series resonance with the inductance of the supply feed inside the
-band. With 1 nH and 0.5 ohm, a 16 pF decap raised the ripple at the output
-to +1.9 dB against the signal at 1 GHz, where the core without it reads
--6.5 dB, and a damped decap never did better than none inside the band
-(*KOSBAL Failures*, note 1.11, scratch ac runs at tt). Decoupling placed
-on vdd close to the IP can resonate with the feed inductance in the same
-way, so the supply path of the integration should be checked with the
-supply bench.
+An undamped decap on the supply resonates with the feed inductance inside
+the band. With 1 nH and 0.5 ohm, a 16 pF MIM decap from vdd to vss raised
+the ripple at the output to +1.9 dB against the signal at 1 GHz (*KOSBAL
+Failures*, note 1.11, scratch ac runs at tt). Decoupling added on vdd at
+the integration can do the same, so the supply path of the integration
+should be checked with the supply bench.
 
 6. Curves
 =========
@@ -524,9 +531,9 @@ rfin route resistance    0.83 ohm summed from the pin to M1's sources (0.60  at 
                          Extraction gives it no resistance. Scaled from
                          0.18 dB for 2 ohm it costs about 0.05 dB of noise
                          figure, not simulated.
-Bias cells not drawn     replica_bias and servo_ota are simulated from       the design plan draws
-                         their schematics, and their area is an estimate     only the core
-                         (section 3).
+Bias cells not drawn     replica_bias, servo_ota and supply_filter are       the design plan draws
+                         simulated from their schematics, and their area is  only the core
+                         an estimate (section 3).
 =======================  ==================================================  ======================
 
 The noise figure is held at 1 GHz only. The mismatch run covers the

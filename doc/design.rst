@@ -43,6 +43,15 @@ vg1 and vg2 follow the self-bias that a blocker sets up across RS1 and RS2
 stay near saturation when vg1 rises under the blocker, and the NMOS mirror
 ratios are set by finger count of 1 um fingers.
 
+``lna_core``, ``replica_bias`` and ``servo_ota`` are fed from ``vddf``,
+and the pin ``vdd`` feeds only ``supply_filter``: 5 ohm of rppd in series
+and 121 pF of NMOS decap from ``vddf`` to vss. Without it, supply ripple reaches ``outn`` through M4's
+source and RD1, while C4 holds M4's gate to ``rfin``. The filter puts the
+series resonance of the decap with the pin inductance at about 0.46 GHz
+and overdamps it (Q of 0.5 with 1 nH and 0.5 ohm), so that the ripple at
+the output falls steadily with frequency over the band (section 9.4). Its
+DC drop of 16 to 18 mV comes off the supply of every leaf.
+
 The cells and their ports are listed in the next table, in netlist order.
 
 =============  =============  ====================================================
@@ -52,14 +61,15 @@ kosbal         SPICE          rfin outp outn iref vdd vss
 lna_core       xschem, drawn  rfin outp outn vg1 vg2 vb3 vb4 csd s1r s2r vdd vss
 replica_bias   xschem         iref vg1 vg2 vb3 vb4r ibn s1r s2r vdd vss
 servo_ota      xschem         csd vb4r ibn vb4 vdd vss
+supply_filter  xschem         vdd vddf vss
 =============  =============  ====================================================
 
 Each device's size reason is written beside it in its schematic.
 ``lna_core`` is drawn by ``layout/lna_core.tcl`` (section 8), its schematic
 follows the drawn plates one instance per plate and carries no wire-load
 estimate, and every bench of the sign-off simulates its extracted netlist.
-``replica_bias`` and ``servo_ota`` stay schematics, with the first
-circuit's wire-load estimates.
+``replica_bias``, ``servo_ota`` and ``supply_filter`` stay schematics, the
+first two with the first circuit's wire-load estimates.
 
 2. Operating point
 ==================
@@ -78,7 +88,8 @@ replica    0.81 mA                M3 copy 0.57 mA, M4 copy 0.19 mA
 servo      0.035 mA               tail 20 uA, dividers
 =========  ==========  =========  ===========================================
 
-The supply current is 3.44 mA, and the power bench reads 4.13 mW at tt on
+The supply current is 3.44 mA without the supply filter. The filter's drop
+lowers it to 3.41 mA at tt, and the power bench then reads 4.09 mW at tt on
 the extracted core.
 
 3. Characterisation and sizing
@@ -306,7 +317,8 @@ Outputs                    top plates of C1, C2 and C5 on the outputs, bottom
                            plates on d1, d2 and csd, a TopMetal2 dummy on
                            outn; 33.4 fF and 33.3 fF to ground extracted
 Gate decoupling            CG1 and CG2 beside the M1 and M2 gate straps
-Supply decoupling          none (section 12)
+Supply decoupling          none in the core, which runs from the undrawn
+                           ``supply_filter`` (section 12)
 =========================  ===================================================
 
 Magic's cap_cmim generator stops at 30 um plates, so C0 is twelve 30 um
@@ -382,10 +394,44 @@ towards ``outp``.
 The supply bench drives a small-signal source in series with the supply,
 through a pin model of 1 nH and 0.5 ohm, with the loads' mid-supply held at
 DC, and prints the differential output current per volt of ripple against
-the differential output current per volt of source EMF. It reads -5.0 to
--7.0 dB from 0.4 to 2.5 GHz at the locked corners on the extracted core,
-and about the same with the pin model shorted. The project rows
-``psr_0g4``, ``psr_1g`` and ``psr_2g5`` hold it at -4 dB or better.
+the differential output current per volt of source EMF. It also prints the
+DC drop across the supply filter (``vddf_drop_mv``) from an operating
+point. The figures at the locked corners on the extracted core are given
+in the next table.
+
+=======  =========  =======  =======  =======
+Corner   Drop (mV)  0.4 GHz  1 GHz    2.5 GHz
+=======  =========  =======  =======  =======
+tt       16.9       -11.27   -21.52   -36.13
+ss_cold  16.0       -11.46   -21.42   -35.76
+ss_hot   16.9       -11.94   -21.89   -36.22
+ff_cold  17.1       -10.35   -20.92   -35.76
+ff_hot   17.6       -10.78   -21.37   -36.25
+=======  =========  =======  =======  =======
+
+Figures are in dB against the signal. Without the filter the same bench
+read -5.0 to -7.0 dB over the band. The ripple at the output falls
+steadily from 0.1 to 5 GHz at every corner, with its highest value at
+0.1 GHz, where the filter no longer acts. The project rows ``psr_0g4``,
+``psr_1g`` and ``psr_2g5`` hold it at -8 dB at 0.4 GHz and -15 dB at 1 and
+2.5 GHz.
+
+The kit's sg13_lv model at rfmode=0 gives the decap no channel resistance.
+The kit's NQS card (that of rfmode=1 with its fixed RF-layout gate
+resistance set to zero) gives 1.0 ohm for one 600 um unit at ss_hot, so
+0.13 ohm for the eight, against the pin's 0.5 ohm, and the capacitance
+falls by 7 % at 2.5 GHz. With that card in place of the decap the rows
+read about 0.4 dB lower at 0.4 and 1 GHz and within 0.3 dB at 2.5 GHz
+(scratch runs at tt, ss_hot and ff_cold). The decap's gate leakage is 0.54 uA a unit at
+tt and 4.4 uA at ff_hot (35 uA for the eight).
+
+The drop lowers the supply of every leaf. On the extracted core it lowers
+the gain at 1 GHz by 0.04 dB at tt and ss_hot, raises the largest S11 by
+0.02 dB at tt and 0.05 dB at ss_hot and the noise figure by under
+0.01 dB, and about four fifths of each comes from the DC drop rather than
+from the filter's impedance at RF. The function row reads 3.30 dB at
+ss_hot against 3.34 dB without the filter. Under the blocker M1's drain
+margin falls from -20 to -28 mV at ss_hot.
 
 10. Behavioural model
 =====================
@@ -554,8 +600,8 @@ Capacitance at rfin        0.65 pF       0.72 to 0.75 pF       drawn core, S11 s
 Blocker path moves         0.5 dB        0.31 to 0.82 dB       section 4, row met
 CG drain headroom          VDS > VDSAT   M1 -60 mV worst       section 7, failure note 1.9
 Replica feeds              saturated     MP1, MN1 to -15 mV    failure note 1.12
-Local supply decoupling    MIM in core   none                  resonates with the pin in the band
-                                                               (failure note 1.11)
+Local supply decoupling    MIM in core   ``supply_filter``,    an undamped decap resonates with the
+                                         5 ohm and 121 pF MOS  pin in the band (failure note 1.11)
 replica_bias current       0.8 mA        0.81 mA               CS copy raised with the CS current
 CG copy scale              1/10          1/60                  larger RS1R lets RT stay large for
                                                                noise

@@ -14,9 +14,11 @@ pairs run in class AB, which keeps the outputs balanced under a strong blocker.
 
 ## 1. Block diagram
 
-The top level `kosbal` instantiates three leaf cells, drawn as xschem
+The top level `kosbal` instantiates four leaf cells, drawn as xschem
 schematics. `lna_core` is also drawn in layout, and every sign-off bench
-simulates its extracted netlist.
+simulates its extracted netlist. The supply pin `vdd` feeds only
+`supply_filter` (5 ohm of rppd and 121 pF of MOS decap), and the other
+three cells run from its output `vddf`.
 
 ```
                  +------------------------------------------+
@@ -29,8 +31,13 @@ simulates its extracted netlist.
                  +---+-----+-----+-----+--+   +----+----v---+
    iref -------->| replica_bias           |-->| servo_ota   |
    (20 uA)       | 1/60 CG copies, M3 and |   | holds csd   |
-                 | M4 copies, OTA tail    |   | at vdd / 2  |
+                 | M4 copies, OTA tail    |   | at vddf / 2 |
                  +------------------------+   +-------------+
+
+                 +------------------------+
+   vdd --------->| supply_filter          |----> vddf, to all three cells
+                 | 5 ohm rppd, 121 pF MOS |
+                 +------------------------+
 ```
 
 ## 2. Results
@@ -126,7 +133,7 @@ The repository holds the following.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf schematics `lna_core`, `replica_bias`, `servo_ota`, and the netlisting rules |
+| `xschem/` | leaf schematics `lna_core`, `replica_bias`, `servo_ota`, `supply_filter`, and the netlisting rules |
 | `layout/` | the Magic script of `lna_core`, the GDS completion for LVS, the picture generator and their make rules |
 | `spice/kosbal.spice` | hand-written top level |
 | `model/` | Verilog-A behavioural model of the whole IP |
