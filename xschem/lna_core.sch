@@ -48,9 +48,9 @@ four 25 um segments in series} 560 140 0 0 0.2 0.2 {}
 T {10 kohm gate feed from vb3, a short
 return keeps g3 from following the
 rfin rise at the blocker's onset} 560 340 0 0 0.2 0.2 {}
-T {2.3 mA, W ratio to M3 sets the
+T {2.1 mA, W ratio to M3 sets the
 lowest f1 + f2 product at ff_cold} 1060 150 0 0 0.2 0.2 {}
-T {2.3 mA, gm3 + gm4 through
+T {2.1 mA, gm3 + gm4 through
 the divider balances CG output} 1060 320 0 0 0.2 0.2 {}
 T {2 pF in two 26 um plates, top plate on outn
 with Csh a divider on the CS output} 1260 190 0 0 0.2 0.2 {}

@@ -15,7 +15,7 @@ T {Bias mirrors} 0 -534 0 0 0.3 0.3 {}
 T {PMOS mirror diode} 220 -350 0 0 0.2 0.2 {}
 T {7.5 uA into M1R, own mirror
 wide for a 0.1 V drop at ss_cold} 620 -350 0 0 0.2 0.2 {}
-T {34x, 0.69 mA into M3R
+T {32x, 0.65 mA into M3R
 CS current for balance with the csd divider} 1020 -350 0 0 0.2 0.2 {}
 T {iref diode, 1 um fingers
 NMOS ratios by finger count} 220 -140 0 0 0.2 0.2 {}
@@ -173,8 +173,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 -330 0 0 {name=MP2
 l=1u
-w=548u
-ng=137
+w=516u
+ng=129
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
