@@ -130,9 +130,9 @@ set rfin_gap        8.0   ;# C0 to the vdd bridge
 set rfin_spine_w    26.0  ;# TopMetal2 over 30 um needs slots (Slt.c)
 
 # outn carries TopMetal2 dummy straps of this length below its plates,
-# against the twelve more plate tops on outp (sized on the extracted
+# against the fourteen more plate tops on outp (sized on the extracted
 # netlist for equal capacitance to ground)
-set outn_dummy_l    75.0
+set outn_dummy_l    108.0
 
 # ======================================================================
 # Drawing helpers
