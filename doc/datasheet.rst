@@ -126,8 +126,8 @@ Cell            MOS       MIM       Resistors   Total       Basis
 lna_core                                        77,946      drawn
 replica_bias    820.7     800.0     373.6       1,994.3     estimate
 servo_ota       110.4     481.0     94.2        685.6       estimate
-supply_filter   11,454.4            66.0        11,520.4    estimate
-Whole IP                                        92,146.3    estimate
+supply_filter   11,454.4            226.0       11,680.4    estimate
+Whole IP                                        92,306.3    estimate
 ==============  ========  ========  ==========  ==========  ================
 
 The estimate was made by ``doc/area_estimate.py`` from the leaf netlists
@@ -141,10 +141,11 @@ ties, guard rings, spacing and wiring are not counted. The same count
 gives 35,893.4 um2 for ``lna_core``, whose drawing is 2.17 times that. A
 drawn ``replica_bias`` and ``servo_ota`` will therefore take more than the
 estimate, about 5,820 um2 if they grow by the core's ratio. The supply
-filter is a dense array of eight decap units and six resistor stripes with
-no signal wiring, and its drawing is estimated at about 16,800 um2 (the
-units' gate pitch, gate contacts at both finger ends and a substrate tie
-between rows), which would make the whole IP about 100,600 um2.
+filter is a dense array of eight decap units and fourteen resistor
+stripes with no signal wiring, and its drawing is estimated at about
+17,600 um2 (the units' gate pitch, gate contacts at both finger ends, a
+substrate tie between rows and the stripes' contact heads), which would
+make the whole IP about 101,400 um2.
 
 4. Figures
 ==========
@@ -321,13 +322,14 @@ The supply rejection rows drive a small-signal source in series with the
 supply, through a pin model of 1 nH and 0.5 ohm, and compare the
 differential output current per volt of ripple with that per volt of
 source EMF. The leaves run from an RC filter of the IP's own, 5 ohm of rppd
-from the vdd pin and 121 pF of NMOS decap to vss. The decap and the pin
-inductance resonate at about 0.46 GHz, and the filter's resistance
-overdamps that resonance, so that the ripple at the output falls steadily
-from 0.1 to 5 GHz. With the pin model shorted the same bench reads -10.96,
--17.43 and -25.03 dB at 0.4, 1 and 2.5 GHz at ff_cold, the worst locked
-corner, on the extracted core. The filter drops 16 to 18 mV at the locked
-corners, which lowers the gain at 1 GHz by about 0.04 dB.
+from the vdd pin and 121 pF of NMOS decap to vss behind 2 ohm of rppd. The
+decap and the pin inductance resonate at about 0.46 GHz, and the filter's
+resistors overdamp that resonance, so that the ripple at the output falls
+steadily from 0.1 to 5 GHz. With the pin model shorted the same bench
+reads -11.89, -15.16 and -16.22 dB at 0.4, 1 and 2.5 GHz at ff_cold, the
+worst locked corner, on the extracted core. The filter drops 16 to 18 mV
+at the locked corners, and with its impedance at RF it lowers the gain at
+1 GHz by 0.07 dB (*KOSBAL Design Note*, section 9.4).
 
 An undamped decap on the supply resonates with the feed inductance inside
 the band. With 1 nH and 0.5 ohm, a 16 pF MIM decap from vdd to vss raised

@@ -44,13 +44,16 @@ stay near saturation when vg1 rises under the blocker, and the NMOS mirror
 ratios are set by finger count of 1 um fingers.
 
 ``lna_core``, ``replica_bias`` and ``servo_ota`` are fed from ``vddf``,
-and the pin ``vdd`` feeds only ``supply_filter``: 5 ohm of rppd in series
-and 121 pF of NMOS decap from ``vddf`` to vss. Without it, supply ripple reaches ``outn`` through M4's
-source and RD1, while C4 holds M4's gate to ``rfin``. The filter puts the
-series resonance of the decap with the pin inductance at about 0.46 GHz
-and overdamps it (Q of 0.5 with 1 nH and 0.5 ohm), so that the ripple at
-the output falls steadily with frequency over the band (section 9.4). Its
-DC drop of 16 to 18 mV comes off the supply of every leaf.
+and the pin ``vdd`` feeds only ``supply_filter``: 5 ohm of rppd in series,
+and 121 pF of NMOS decap from ``vddf`` to vss behind 2 ohm of rppd.
+Without it, supply ripple reaches ``outn`` through M4's source and RD1,
+while C4 holds M4's gate to ``rfin``. The decap puts its series resonance
+with the pin inductance at about 0.46 GHz, and the two resistors overdamp
+it (Q of 0.4 with 1 nH and 0.5 ohm), so that the ripple at the output
+falls steadily with frequency over the band (section 9.4). The 2 ohm
+makes the supply impedance at 1 GHz resistive rather than capacitive,
+which keeps the CS output's second-order product cancelled (section 9.4).
+The filter's DC drop of 16 to 18 mV comes off the supply of every leaf.
 
 The cells and their ports are listed in the next table, in netlist order.
 
@@ -402,36 +405,48 @@ in the next table.
 =======  =========  =======  =======  =======
 Corner   Drop (mV)  0.4 GHz  1 GHz    2.5 GHz
 =======  =========  =======  =======  =======
-tt       16.9       -11.27   -21.52   -36.13
-ss_cold  16.0       -11.46   -21.42   -35.76
-ss_hot   16.9       -11.94   -21.89   -36.22
-ff_cold  17.1       -10.35   -20.92   -35.76
-ff_hot   17.6       -10.78   -21.37   -36.25
+tt       16.9       -12.61   -18.05   -24.63
+ss_cold  16.0       -12.69   -17.74   -23.90
+ss_hot   16.9       -13.22   -18.38   -24.59
+ff_cold  17.1       -11.74   -17.50   -24.43
+ff_hot   17.6       -12.22   -18.12   -25.16
 =======  =========  =======  =======  =======
 
 Figures are in dB against the signal. Without the filter the same bench
 read -5.0 to -7.0 dB over the band. The ripple at the output falls
 steadily from 0.1 to 5 GHz at every corner, with its highest value at
-0.1 GHz, where the filter no longer acts. The project rows ``psr_0g4``,
-``psr_1g`` and ``psr_2g5`` hold it at -8 dB at 0.4 GHz and -15 dB at 1 and
-2.5 GHz.
+0.1 GHz, where the filter no longer acts (-7.3 to -8.4 dB). The project
+rows ``psr_0g4``, ``psr_1g`` and ``psr_2g5`` hold it at -8 dB at 0.4 GHz
+and -15 dB at 1 and 2.5 GHz. With the CS pair at 24 and 96 um and the
+replica scaled with it (4.0 mA at tt, scratch netlist, schematic), the
+drop is 19 to 21 mV and the worst figures are -12.08 and -17.72 dB at
+ff_cold and -24.10 dB at ss_cold.
+
+The decap is damped by 2 ohm in series. Without it the ripple fell to
+-20.9 dB at 1 GHz and -35.8 dB at 2.5 GHz, but the decap's capacitive
+impedance at 1 GHz (-j1.3 ohm) turned the phase of M4's drive, which the
+cancellation of the CS output's f1 + f2 product cannot bear: ``iip2_cs``
+fell by 0.75 to 0.88 dB at every locked corner, to +15.63 dBm at ff_cold.
+With the 2 ohm it reads +16.12 dBm there and +16.56 dBm at ss_cold, 0.27
+and 0.46 dB below the core without the filter.
 
 The kit's sg13_lv model at rfmode=0 gives the decap no channel resistance.
 The kit's NQS card (that of rfmode=1 with its fixed RF-layout gate
 resistance set to zero) gives 1.0 ohm for one 600 um unit at ss_hot, so
-0.13 ohm for the eight, against the pin's 0.5 ohm, and the capacitance
-falls by 7 % at 2.5 GHz. With that card in place of the decap the rows
-read about 0.4 dB lower at 0.4 and 1 GHz and within 0.3 dB at 2.5 GHz
-(scratch runs at tt, ss_hot and ff_cold). The decap's gate leakage is 0.54 uA a unit at
-tt and 4.4 uA at ff_hot (35 uA for the eight).
+0.13 ohm for the eight, and the capacitance falls by 7 % at 2.5 GHz. With
+that card in place of the decap the rows move by 0.45 dB at most
+(scratch runs at every locked corner). The decap's gate leakage is 0.54 uA a unit
+at tt and 4.4 uA at ff_hot (35 uA for the eight).
 
-The drop lowers the supply of every leaf. On the extracted core it lowers
-the gain at 1 GHz by 0.04 dB at tt and ss_hot, raises the largest S11 by
-0.02 dB at tt and 0.05 dB at ss_hot and the noise figure by under
-0.01 dB, and about four fifths of each comes from the DC drop rather than
-from the filter's impedance at RF. The function row reads 3.30 dB at
-ss_hot against 3.34 dB without the filter. Under the blocker M1's drain
-margin falls from -20 to -28 mV at ss_hot.
+The drop lowers the supply of every leaf, and the filter's impedance at RF
+degenerates M4. On the extracted core the gain at 1 GHz falls by 0.07 dB
+at tt and ss_hot, of which the DC drop makes 0.035 dB, the largest S11
+rises by 0.03 dB at ss_hot, and the noise figure by 0.01 dB. The imbalance
+at 1 GHz grows by 0.09 to 0.10 dB, so that the worst of the 30 mismatch
+samples reads 0.71 dB at tt and 1.05 dB at ss_cold, against 0.59 and
+0.95 dB without the filter. The function row reads 3.27 dB at ss_hot
+against 3.34 dB. Under the blocker M1's drain margin falls from -20 to
+-28 mV at ss_hot.
 
 10. Behavioural model
 =====================
@@ -601,7 +616,8 @@ Blocker path moves         0.5 dB        0.31 to 0.82 dB       section 4, row me
 CG drain headroom          VDS > VDSAT   M1 -60 mV worst       section 7, failure note 1.9
 Replica feeds              saturated     MP1, MN1 to -15 mV    failure note 1.12
 Local supply decoupling    MIM in core   ``supply_filter``,    an undamped decap resonates with the
-                                         5 ohm and 121 pF MOS  pin in the band (failure note 1.11)
+                                         5 ohm, 121 pF MOS     pin in the band (failure note 1.11)
+                                         behind 2 ohm
 replica_bias current       0.8 mA        0.81 mA               CS copy raised with the CS current
 CG copy scale              1/10          1/60                  larger RS1R lets RT stay large for
                                                                noise

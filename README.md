@@ -17,8 +17,8 @@ pairs run in class AB, which keeps the outputs balanced under a strong blocker.
 The top level `kosbal` instantiates four leaf cells, drawn as xschem
 schematics. `lna_core` is also drawn in layout, and every sign-off bench
 simulates its extracted netlist. The supply pin `vdd` feeds only
-`supply_filter` (5 ohm of rppd and 121 pF of MOS decap), and the other
-three cells run from its output `vddf`.
+`supply_filter` (5 ohm of rppd, then 121 pF of MOS decap behind 2 ohm),
+and the other three cells run from its output `vddf`.
 
 ```
                  +------------------------------------------+
@@ -36,7 +36,7 @@ three cells run from its output `vddf`.
 
                  +------------------------+
    vdd --------->| supply_filter          |----> vddf, to all three cells
-                 | 5 ohm rppd, 121 pF MOS |
+                 | 5 ohm, 121 pF + 2 ohm  |
                  +------------------------+
 ```
 
