@@ -14,17 +14,27 @@
 Vdd    vdd   0     {vdd}
 
 * -40 dBm wanted tone at 1.0 GHz and a blocker of blocker_dbm at 1.7 GHz,
-* stepped on at 50 ns. The blocker EMF is scaled from 0.2 V at -10 dBm, so
-* that the default gives exactly 0.2 V.
+* stepped on with a 10 ns raised-cosine edge from 40 to 50 ns. The blocker
+* EMF is scaled from 0.2 V at -10 dBm, so that the default gives exactly
+* 0.2 V.
 .param blocker_dbm=-10
 Vsrc   src   blk   dc 0 ac 1 sin(0 6.325m 1e9)
-Vblk   blk   0     dc 0 sin(0 {0.2 * pow(10, (blocker_dbm + 10) / 20)} 1.7e9 50n)
+Bblk   blk   0     v = {0.2 * pow(10, (blocker_dbm + 10) / 20)}
++                  * sin(2 * pi * 1.7e9 * (time - 40n))
++                  * (u(time - 50n) + (1 - u(time - 50n)) * u(time - 40n)
++                     * (0.5 - 0.5 * cos(pi * (time - 40n) / 10n)))
+
+* The onset windows start where the edge ends. A window that holds the
+* edge is not a measurement: the blocker's changing envelope spreads it
+* into the 1 GHz bin, and the neighbouring 100 MHz bins of both outputs
+* then carry as much as the wanted current. A sine switched on in zero
+* time rings the networks of both paths in the same way.
 
 * The slowest bias node under the blocker is the M4 gate, which settles
 * with a time constant of up to 330 ns. The first settled window starts
-* 1.7 us after the step and the second one 350 ns later, so a drift that
+* 1.7 us after the edge and the second one 350 ns later, so a drift that
 * is still running shows up as a difference between the two. The windows
-* before them, from the step on, give the onset figure.
+* before them, from the end of the edge on, give the onset figure.
 .control
 * small-signal output currents at 1 GHz
 ac lin 1 1e9 1e9
@@ -40,13 +50,13 @@ save @n.xdut.xcore.{unit}.nsg13_lv_pmos[vds] @n.xdut.xcore.{unit}.nsg13_lv_pmos[
 *@end
 save @n.xdut.xbias.xmp1.nsg13_lv_pmos[vds] @n.xdut.xbias.xmp1.nsg13_lv_pmos[vdss]
 save @n.xdut.xbias.xmn1.nsg13_lv_nmos[vds] @n.xdut.xbias.xmn1.nsg13_lv_nmos[vdss]
-tran 10p 2110n 40n
+tran 10p 2110n 30n
 wrdata blocker.txt i(vprobp) i(vprobn)
 
 * csd excursion from its level before the step
-meas tran csd_before_v find v(xdut.csd) at=45n
-meas tran csd_low_v    min  v(xdut.csd) from=50n to=1750n
-meas tran csd_high_v   max  v(xdut.csd) from=50n to=1750n
+meas tran csd_before_v find v(xdut.csd) at=35n
+meas tran csd_low_v    min  v(xdut.csd) from=40n to=1750n
+meas tran csd_high_v   max  v(xdut.csd) from=40n to=1750n
 let csd_step_mv = 1e3 * max(abs(csd_low_v - csd_before_v), abs(csd_high_v - csd_before_v))
 print csd_step_mv
 

@@ -71,14 +71,14 @@ set finger_w        3.0
 set gate_l          0.13
 set m1_fingers      60
 set m2_fingers      60
-set m3_fingers      8
-set m4_fingers      28
+set m3_fingers      6
+set m4_fingers      24
 set dummy_fingers   2
 
 # rows: fingers per unit and unit order, A the CG device, B the CS device
-set nrow_units      {A 10 B 8}
+set nrow_units      {A 10 B 6}
 set nrow_pattern    {A A A B A A A}
-set prow_units      {A 6 B 28}
+set prow_units      {A 6 B 24}
 set prow_pattern    {A A A A A B A A A A A}
 
 # resistors: width, length and series segments
@@ -92,8 +92,8 @@ set r4_w 0.5   ;  set r4_l 100.0  ;  set r4_segments 4
 set c0_plate        30.0  ;  set c0_plates      12
 set c3_plate        26.0  ;  set c3_plates      2
 set c4_plate        30.0  ;  set c4_plates      3
-set out_plate       26.0  ;  set c1_plates      8  ;  set c2_plates  8  ;  set c5_plates  2
-set csh_plate       25.0
+set out_plate       26.0  ;  set c1_plates      8  ;  set c2_plates  8  ;  set c5_plates  4
+set csh_plate       20.0
 set cg_plate        29.0  ;  set cg_plates      4
 set plate_gap       0.1
 set island_gap      2.0
@@ -130,9 +130,9 @@ set rfin_gap        8.0   ;# C0 to the vdd bridge
 set rfin_spine_w    26.0  ;# TopMetal2 over 30 um needs slots (Slt.c)
 
 # outn carries TopMetal2 dummy straps of this length below its plates,
-# against the fourteen more plate tops on outp (sized on the extracted
+# against the twelve more plate tops on outp (sized on the extracted
 # netlist for equal capacitance to ground)
-set outn_dummy_l    108.0
+set outn_dummy_l    75.0
 
 # ======================================================================
 # Drawing helpers
@@ -677,8 +677,8 @@ proc plate_rows {plates} {
 # under the NMOS row.  The output plates lie below, outp left and outn
 # mirrored right of x = 0.
 
-if {$c1_plates != 8 || $c2_plates != 8 || $c5_plates != 2} {
-    error "the output blocks are drawn for eight plates in C1 and C2 and two in C5"
+if {$c1_plates != 8 || $c2_plates != 8 || $c5_plates != 4} {
+    error "the output blocks are drawn for eight plates in C1 and C2 and four in C5"
 }
 
 set vss_far   [lindex [span vss -1 0] 0]
@@ -776,8 +776,8 @@ lassign [draw_resistor XR3 rhigh $r3_w $r3_l $r3_segments [expr {$c3_x1 - 6.0}] 
 # ----------------------------------------------------------------------
 
 # C1 takes the two outp columns next to x = 0 and C2 the outer two, each
-# its own bottom-plate island, and C5 takes one plate in each of the
-# two mirrored islands of outn.  Top plates are the outputs.
+# its own bottom-plate island, and C5 takes one row mirrored in outn.
+# Top plates are the outputs.
 set low_y [expr {min([lindex [dict get $cg1 box] 1], $c3_y0, [lindex [dict get $csh box] 1])}]
 foreach pad [list $rs1_a $r3_a] {set low_y [expr {min($low_y, [lindex $pad 1] - 2.0)}]}
 set land_h     4.5
@@ -789,8 +789,8 @@ set out_row_y0 [expr {$bottom_y - $row_h}]
 set c1 [draw_plates XC1 $out_plate [grid_cells $c1_plates 2] [expr {-$half_gap - $island_w}] $out_y0]
 set c2 [draw_plates XC2 $out_plate [grid_cells $c2_plates 2] \
             [expr {-$half_gap - 2 * $island_w - $island_gap}] $out_y0]
-set c5i [draw_plates XC5I $out_plate [grid_cells 1 2] $half_gap $out_row_y0]
-set c5o [draw_plates XC5O $out_plate [grid_cells 1 2] [expr {$half_gap + $island_w + $island_gap}] \
+set c5i [draw_plates XC5I $out_plate [grid_cells 2 2] $half_gap $out_row_y0]
+set c5o [draw_plates XC5O $out_plate [grid_cells 2 2] [expr {$half_gap + $island_w + $island_gap}] \
              $out_row_y0]
 
 # ======================================================================
@@ -1019,21 +1019,11 @@ foreach pad [list $rs2_a $rt2_a] {
     paint_box m4 [expr {$x - 0.4}] [expr {$s2_y1 - 0.6}] [expr {$x + 0.4}] $y
 }
 
-# R4 reaches the g4 track on Metal2, under the vdd rail and the s2 bus,
-# down the middle of the nearest gap between two PMOS units left of its
-# pad, because the s2 strips of the units also run on Metal2 there.
+# R4 reaches the g4 track on Metal2, under the vdd rail and the s2 bus
 lassign $r4_a x y
 lassign [span g4 1 1] g4_y0 g4_y1
-set drop_x -1e9
-foreach {left right} [lrange [lsort -real [concat {*}[lmap unit [dict get $prow units] \
-        {lrange $unit 1 2}]]] 1 end-1] {
-    set mid [expr {($left + $right) / 2.0}]
-    if {$mid <= $x && $mid > $drop_x} {set drop_x $mid}
-}
-paint_box m2 [expr {$drop_x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-paint_box m2 [expr {$drop_x - 0.2}] $g4_y0 [expr {$drop_x + 0.2}] $y
-paint_box via2 [expr {$drop_x - 0.1}] [expr {$g4_y0 + 0.05}] [expr {$drop_x + 0.1}] \
-    [expr {$g4_y1 - 0.05}]
+paint_box m2 [expr {$x - 0.2}] $g4_y0 [expr {$x + 0.2}] $y
+paint_box via2 [expr {$x - 0.1}] [expr {$g4_y0 + 0.05}] [expr {$x + 0.1}] [expr {$g4_y1 - 0.05}]
 
 # RS1 reaches the rfin bus on Metal2 under the vss rail, RT1 from its
 # bottom pad in the bus

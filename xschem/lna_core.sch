@@ -48,16 +48,15 @@ four 25 um segments in series} 560 140 0 0 0.2 0.2 {}
 T {10 kohm gate feed from vb3, a short
 return keeps g3 from following the
 rfin rise at the blocker's onset} 560 340 0 0 0.2 0.2 {}
-T {2.1 mA, W ratio to M3 sets the
-lowest f1 + f2 product at ff_cold} 1060 150 0 0 0.2 0.2 {}
-T {2.1 mA, gm3 + gm4 through
+T {1.6 mA, W ratio to M3 sets
+the lowest f1 + f2 product} 1060 150 0 0 0.2 0.2 {}
+T {1.6 mA, gm3 + gm4 through
 the divider balances CG output} 1060 320 0 0 0.2 0.2 {}
-T {2 pF in two 26 um plates, top plate on outn
+T {4 pF in four 26 um plates, top plate on outn
 with Csh a divider on the CS output} 1260 190 0 0 0.2 0.2 {}
-T {0.94 pF, one 25 um plate, top plate on csd
-the divider delivers 2/3 of the CS current, so
-the CS current rises and its noise referred
-to the input falls} 1260 390 0 0 0.2 0.2 {}
+T {0.6 pF, one 20 um plate, top plate on csd
+the divider lets the CS current rise, which
+lowers its noise referred to the input} 1260 390 0 0 0.2 0.2 {}
 T {Gate decoupling} 1600 -34 0 0 0.3 0.3 {}
 T {5 pF, AC ground on M1 gate, four 29 um
 plates, vg1 on the bottom plate by the gate strap} 1720 120 0 0 0.2 0.2 {}
@@ -229,8 +228,8 @@ value=10.1k
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 320 0 0 {name=M3
 l=0.13u
-w=24u
-ng=8
+w=18u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -254,13 +253,13 @@ value=74k
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 180 0 0 {name=M4
 l=0.13u
-w=84u
-ng=28
+w=72u
+ng=24
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 1200 280 0 1 {name=C5[1:0]
+C {sg13g2_pr/cap_cmim.sym} 1200 280 0 1 {name=C5[3:0]
 model=cap_cmim
 w=26u
 l=26u
@@ -338,8 +337,8 @@ C {lab_pin.sym} 1200 330 0 1 {name=l40 sig_type=std_logic lab=csd}
 C {lab_pin.sym} 1200 230 0 1 {name=l51 sig_type=std_logic lab=outn}
 C {sg13g2_pr/cap_cmim.sym} 1400 280 0 1 {name=Csh
 model=cap_cmim
-w=25u
-l=25u
+w=20u
+l=20u
 m=1
 spiceprefix=X
 }

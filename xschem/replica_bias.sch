@@ -15,7 +15,7 @@ T {Bias mirrors} 0 -534 0 0 0.3 0.3 {}
 T {PMOS mirror diode} 220 -350 0 0 0.2 0.2 {}
 T {7.5 uA into M1R, own mirror
 wide for a 0.1 V drop at ss_cold} 620 -350 0 0 0.2 0.2 {}
-T {32x, 0.65 mA into M3R
+T {24x, 0.49 mA into M3R
 CS current for balance with the csd divider} 1020 -350 0 0 0.2 0.2 {}
 T {iref diode, 1 um fingers
 NMOS ratios by finger count} 220 -140 0 0 0.2 0.2 {}
@@ -39,8 +39,8 @@ blocker imbalance} 620 240 0 0 0.2 0.2 {}
 T {60x RS2, sets
 the 0.4 V drop} 620 150 0 0 0.2 0.2 {}
 T {1/3 of M3, sets vb3} 1020 240 0 0 0.2 0.2 {}
-T {1/11.4 of M4 at its current density
-seeds vb4, servo trims the rest} 1420 240 0 0 0.2 0.2 {}
+T {1/8.6 of M4, seeds vb4
+servo trims the rest} 1420 240 0 0 0.2 0.2 {}
 T {0.6 pF, RF filter on
 the rfin tracking tap} 220 460 0 0 0.2 0.2 {}
 T {0.6 pF, RF filter on
@@ -173,8 +173,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 860 -330 0 0 {name=MP2
 l=1u
-w=516u
-ng=129
+w=388u
+ng=97
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -225,7 +225,7 @@ value=48.6k
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 260 0 0 {name=M3R
 l=0.13u
-w=8u
+w=6u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -233,7 +233,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 260 0 0 {name=M4R
 l=0.13u
-w=7.4u
+w=8.4u
 ng=24
 m=1
 model=sg13_lv_pmos
