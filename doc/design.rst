@@ -23,7 +23,9 @@ source ``s2`` is coupled to ``rfin`` by C0 with RS2 to vdd, so each gate is
 referenced to its own rail. The drains reach ``outp`` through C1 and C2.
 The CS gates take the input through C3 and C4 and their DC through R3 and
 R4. A single-stage OTA holds the tied CS drains ``csd`` at mid-supply by
-moving M4's gate bias through R4.
+moving M4's gate bias through R4, and R4 with C4 is the loop's dominant
+pole. R3 is 10.1 kohm, so that g3 returns to vb3 within about 20 ns when
+a blocker lifts ``rfin`` (section 4).
 
 The CS drains reach ``outn`` through C5, and a 0.6 pF plate (Csh) from
 ``csd`` to vss forms a capacitive divider with C5 into the load. The
@@ -88,7 +90,7 @@ M2         0.45 mA     7.45 mS    source at 0.83 V, VSD 0.51 V
 M3         1.61 mA     9.25 mS    VGS 0.78 V, Vth 0.44 V
 M4         1.61 mA     11.56 mS   VSG 0.67 V, Vth 0.41 V
 replica    0.81 mA                M3 copy 0.57 mA, M4 copy 0.19 mA
-servo      0.035 mA               tail 20 uA, dividers
+servo      0.039 mA               tail 24 uA, dividers
 =========  ==========  =========  ===========================================
 
 The supply current is 3.44 mA without the supply filter. The filter's drop
@@ -140,6 +142,22 @@ core the CG path moves by -0.28 to -0.59 dB and the CS path by 0.00 to
 against the plan's 0.5 dB (section 9 has every corner). The row itself is
 met at every corner and crossing, because the small-signal balance leans
 towards ``outp`` at the corners where the paths move most (section 7).
+
+The blocker bench also judges the blocker's onset. The blocker rises with
+a 10 ns raised-cosine edge, and every 10 ns window from the end of the edge
+to the settled windows is judged. ``blocker_imbalance`` takes the worse of
+the onset and settled figures, and the project row ``blocker_budget`` holds
+it at 0.8 dB, which keeps 0.2 dB of the specification's limit for
+mismatch. Under the blocker ``rfin`` rises by up to 69 mV, and the CS gates
+follow that rise through C3 and C4 until R3 and R4 return them to their
+bias. The CS pair turns the lift of its gates into a fall of ``csd`` of
+about 0.3 V within 20 ns, which the servo undoes within about 800 ns. The
+first figure of the onset was 0.92 dB at ff_cold. A faster servo made it
+worse, because a restored ``csd`` makes M4 carry M3's extra current, and
+R3 was lowered from 29.9 to 10.1 kohm so that g3 returns within 20 ns
+(failure note 1.21). On the drawn core the worst window of the locked
+corners is 0.71 dB at ff_cold and of the crossings 0.89 dB at ff, 1.26 V,
+-40 C with wcs passives, where the settled figure alone is 0.76 dB.
 
 5. Second-order cancellation
 ============================
@@ -385,11 +403,38 @@ schematics).
 9.3 Mismatch
 ------------
 
-The row holds the 30-seed run at tt, whose worst sample is given with the
-other rows above and in the README. ``make locked`` runs the same 30 seeds
-at every locked corner, and the worst sample over them is 0.95 dB at
-ss_cold on the extracted core, where the nominal balance leans 0.49 dB
-towards ``outp``.
+The balance row holds the 30-seed run at tt, whose worst sample is given
+with the other rows above and in the README. ``make mismatch`` runs the
+blocker, twotone and servo benches over the same 30 seeds at tt, ff_cold
+and ff, 1.26 V, -40 C with wcs passives. It was run on the schematic view
+of every cell (``VIEW=schematic``), because the blocker bench takes about
+10 minutes a seed on the extracted core. The nominal runs of the two views
+agree within 0.05 dB on the blocker figure at these corners. The rows of
+``mismatch/kosbal.toml`` hold every seed to the limit of the sign-off row
+it repeats, and the table below is generated from the run.
+
+.. include:: mismatch.rst
+
+The share of each cell was found by scratch runs of the balance and servo
+benches over the same seeds with mismatch in one cell at a time (the
+kit's ``mm_ok=0`` on every device of the other cells, schematic), given in
+the next table as the standard deviation over the 30 seeds.
+
+==================  ===============  ===============  ===============  ===============
+Mismatch in         Imbalance, tt    Imbalance,       csd error, tt    csd error,
+                    (dB)             ff_cold (dB)     (mV)             ff_cold (mV)
+==================  ===============  ===============  ===============  ===============
+replica_bias        0.121            0.108            1.70             1.71
+servo_ota           0.005            0.006            4.09             4.30
+lna_core            0.100            0.095            1.38             1.46
+==================  ===============  ===============  ===============  ===============
+
+The single-finger 1/60 copies of M1 and M2 in ``replica_bias`` make the
+larger share of the imbalance spread, a little more than the core's own
+devices, and at the cold wcs crossing the larger by half (0.148 against
+0.073 dB). The servo's offset moves ``csd`` by up to 12 mV but the balance
+by 0.006 dB at most, because the CS pair's gain barely follows its drain
+level.
 
 9.4 Supply rejection
 --------------------
@@ -576,26 +621,32 @@ alike.
 Three slips that a designer could make are planted by the sign-off's fault
 check, each as a patch in ``tests/faults/`` applied to a copy of the
 project. Each must turn a passing row into a failing one. They are listed
-in the next table. The IP contains no logic, so there is no logic fault.
+in the next table, with the figures of the patched copy on the schematic
+(scratch runs of the ac and servo benches). The IP contains no logic, so
+there is no logic fault.
 
 =====================  ==========================  =======================  ==========================================
 Fault                  Slip                        Caught by                Figure with the fault
 =====================  ==========================  =======================  ==========================================
-replica_mp2_fingers    MP2 of replica_bias with    model_function           model gain 2.963 dB at ss_hot (limit 3 dB,
-                       79 fingers for 97, so M3                             2.964 dB on the transistors); 0.4 dB less
-                       and M4 run at about four                             gain and 1.0 to 1.4 dB of imbalance at
-                       fifths of their current                              every locked corner
-servo_cf_plate         CF of servo_ota drawn with  servo_pm                 phase margin 52.7 deg at ss_cold and
-                       the 20 um plate of CR                                58.7 deg at ff_cold (73.2 and 75.7 deg
-                                                                            clean)
+replica_mp2_fingers    MP2 of replica_bias with    balance_1g               imbalance at 1 GHz 1.03 to 1.42 dB at the
+                       79 fingers for 97, so M3                             locked corners (limit 1 dB, at most
+                       and M4 run at about four                             0.60 dB clean)
+                       fifths of their current
+servo_cf_plate         CF of servo_ota drawn with  servo_pm                 phase margin 44.6 to 53.2 deg at the
+                       the 30 um plate of the                               locked corners (limit 60 deg)
+                       core's C0 array
 rs_length_stale        RS1 and RS2 drawn at the    lvs of lna_core          rppd L = 3.21 um in the layout against
                        first circuit's 3.21 um                              2.889 um in the schematic
 =====================  ==========================  =======================  ==========================================
 
-The first fault moves the model's figures as well as the transistors',
-because the model is fitted to the faulty circuit at each corner (at tt
-its gain falls from 4.10 to 3.68 dB and its differential IIP2 from 20.46 to
-19.87 dBm; model bench runs of the patched copy at tt and ss_hot).
+The replica fault was first caught by the fitted model's gain at ss_hot,
+by 0.037 dB on the slowest bench. It moves the model's figures as well as
+the transistors', because the model is fitted to the faulty circuit at
+each corner (at tt its gain fell from 4.10 to 3.68 dB and its differential
+IIP2 from 20.46 to 19.87 dBm in model bench runs of the patched copy before
+the supply filter). The project row ``balance_1g`` now catches it on the
+ac bench at every locked corner. The servo fault with CR's 20 um plate was
+caught by 1.5 degrees only once the servo's sense node was made faster.
 
 12. Budgets moved
 =================
@@ -613,7 +664,7 @@ RS1 = RS2, RD1 = RD2       0.8 to 1      RS 820, RD 670 ohm    headroom under th
 Capacitance at rfin        0.65 pF       0.72 to 0.75 pF       drawn core, S11 still -10.8 dB or
                                          extracted             better
 Blocker path moves         0.5 dB        0.31 to 0.82 dB       section 4, row met
-CG drain headroom          VDS > VDSAT   M1 -60 mV worst       section 7, failure note 1.9
+CG drain headroom          VDS > VDSAT   M1 -68 mV worst       section 7, failure note 1.9
 Replica feeds              saturated     MP1, MN1 to -15 mV    failure note 1.12
 Local supply decoupling    MIM in core   ``supply_filter``,    an undamped decap resonates with the
                                          5 ohm, 121 pF MOS     pin in the band (failure note 1.11)
@@ -621,7 +672,13 @@ Local supply decoupling    MIM in core   ``supply_filter``,    an undamped decap
 replica_bias current       0.8 mA        0.81 mA               CS copy raised with the CS current
 CG copy scale              1/10          1/60                  larger RS1R lets RT stay large for
                                                                noise
-Servo loop gain            25 to 30 dB   20.4 to 29.4 dB       ff_hot is lowest, csd error 15 mV
+Servo loop gain            25 to 30 dB   25.2 to 31.4 dB       the cold corners are highest, phase
+                                                               margin 74 deg or more (failure note 1.24)
+Blocker from onset         0.8 dB        0.89 dB at ff, 1.26   the small-signal balance there is
+                                         V, -40 C, wcs         0.76 dB settled (section 4)
+NF after the               5.2 dB        5.19 dB ss_hot,       the CS stage keeps its size (failure
+specification                            5.39 dB crossing      note 1.22)
+Stretch noise figure       met           4.37 dB at tt         failure note 1.22
 =========================  ============  ====================  ======================================
 
 13. Bench run time

@@ -487,3 +487,88 @@ part of it. The findings and what was done are kept in the next table.
      - None; the runs are deterministic. To be checked again when the gain
        near ss_hot moves.
      - fault check of the sign-off run
+
+7. Review of the drawn core, the model and the documents
+========================================================
+
+The design with its drawn core, model and datasheet was reviewed by
+reading the sources and running short benches on a clean clone, and by
+``.ci/run`` on a clean clone on a machine without the project's Python
+packages. The findings on the circuit, the supply, the servo, mismatch
+and CI are kept in the next table with what was done. The findings on the
+layout script, the hand resistances, the matching units, the core's area
+and the model's fit are taken up with the drawing of the whole IP and the
+model work that follows it, and stand in the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 30 27
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix taken
+     - Covered by
+   * - 43
+     - critical
+     - The blocker bench judged only settled windows. From the blocker's
+       onset at ff_cold the imbalance read 0.918 dB at 120 ns against
+       0.575 dB settled, with ``csd`` falling by 0.3 V.
+     - The bench steps the blocker on with a 10 ns edge and judges every
+       10 ns window from the end of the edge to the settled windows, and
+       ``blocker_imbalance`` takes the worse figure. The cause is the CS
+       gates following the rise of ``rfin`` (failure note 1.21). R3 was
+       lowered to 10.1 kohm, and the project row ``blocker_budget`` holds
+       0.8 dB at the locked corners. One crossing stays above it.
+     - blocker bench at every corner and crossing; ``blocker_budget``;
+       ``make mismatch``
+   * - 44
+     - major
+     - Supply ripple reached the output at -6.47, -6.34 and -5.66 dB of the
+       signal at 0.4, 1 and 2.5 GHz, and the rows held only -4 dB.
+     - ``supply_filter``: 5 ohm of rppd and 121 pF of MOS decap behind
+       2 ohm, feeding every leaf (failure notes 1.11 and 1.23). The rows
+       are -8, -15 and -15 dB.
+     - supply bench, ``psr_0g4``, ``psr_1g``, ``psr_2g5``
+   * - 45
+     - major
+     - The servo tail MT1 had -2 mV of saturation margin at ss_hot, and the
+       loop gain was 20.4 dB at ff_hot.
+     - Sense ratio 5/6 against 5/12 of the supply, wider tail and pair at
+       0.5 um, rppd RO (failure note 1.24). The servo bench prints every
+       device's margin, and the project row ``servo_margin`` holds 50 mV.
+     - servo bench at every corner and crossing
+   * - 46
+     - major
+     - Mismatch covered small-signal balance only.
+     - ``make mismatch`` runs the blocker, twotone and servo benches over
+       the 30 seeds at tt, ff_cold and ff, 1.26 V, -40 C with wcs passives,
+       and scratch runs with mismatch in one cell at a time give each
+       cell's share (design note, section 9.3).
+     - ``make mismatch``, design note table
+   * - 47
+     - major
+     - The stretch noise figure was said to be out of reach of the
+       topology, while a CS stage scaled by 1.33 read 3.77 dB.
+     - The scaled stage met the stretch target (3.84 dB extracted) but lost
+       the CS output's IIP2 at ff_cold and ss_cold in three recorded
+       attempts (failure note 1.22). The stage keeps its sizes, and the
+       stretch row stays pending with the reason.
+     - noise bench, ``nf_stretch``; failure note 1.22
+   * - 55
+     - major
+     - The replica fault was caught by 0.037 dB at one corner, on the
+       slowest bench.
+     - The fault is aimed at the project row ``balance_1g`` on the ac
+       bench (nominal imbalance at 1 GHz at most 1 dB at every corner),
+       which reads 1.03 to 1.42 dB with the fault and at most 0.60 dB
+       clean at the locked corners (schematic). The servo fault was
+       aimed at the 30 um plate, caught by 7 to 15 degrees.
+     - fault check of the sign-off run
+   * - 58
+     - major
+     - ``.ci/run`` failed on a machine without matplotlib, which a
+       package already on the machine had hidden.
+     - ``.ci/run`` makes a fresh virtual environment in ``build/venv`` and
+       installs pytest, NumPy and matplotlib into it.
+     - ``.ci/run`` on a clean clone

@@ -213,11 +213,16 @@ Supply pin and decap                0.4 GHz  0.7 GHz  1.0 GHz  2.5 GHz
 0.3 nH, 0.5 ohm, 16 pF with 3 ohm   -6.4     -5.9     -5.1     -4.1
 ==================================  =======  =======  =======  =======
 
-Figures are in dB. A damped decap never did better than no decap inside the
-band, and an undamped one needs several hundred pF to put the resonance
-below 0.4 GHz. The decap was taken out. The supply-to-output
-transconductance was lowered at its source instead: CG2 now decouples vg2
-to vss, so M2's gate no longer follows the supply, which gains about 1 dB.
+Figures are in dB. The 16 pF decap lacked both damping and size. Its only
+series resistance was the pin's 0.5 ohm, against sqrt(L/C) of 7.9 ohm for
+1 nH and 16 pF, so its series resonance at 1.26 GHz had a Q of about 16
+inside the band. The 3 ohm variant was damped, but 16 pF is too small to
+shunt the supply below the resonance, so it never did better than no
+decap. The decap was taken out, and CG2 now decouples vg2 to vss, so M2's
+gate no longer follows the supply, which gains about 1 dB. The supply is
+now filtered by ``supply_filter`` (note 1.23): 5 ohm of rppd between the
+pin and the leaves, and 121 pF of MOS decap behind 2 ohm, which puts the
+resonance at 0.46 GHz with a Q of about 0.4.
 
 1.12 Replica feed out of saturation under the blocker
 -----------------------------------------------------
@@ -331,3 +336,110 @@ the tone away from antiphase (53 degrees at 2.5 GHz with f3 at 1.90 GHz).
 No fix was taken in this session. The records list the point as not
 measured, and compression near the band edge is taken from the
 transistors (pending row ``model_form``).
+
+1.20 Onset windows over the blocker's step
+-------------------------------------------
+
+The first run of the onset figure read its worst window right at the
+blocker's step at the ss corners, 1.09 dB at ss_cold and 1.13 dB at
+ss_hot (schematic), against the specification's 1 dB. The blocker had been
+switched on in zero time at the start of that window, and then with a
+10 ns edge inside it. A window that holds the step is not a measurement:
+in the ss_hot run the neighbouring 100 MHz bins (0.8 to 1.2 GHz) of both
+outputs carried 34 to 53 uA against the 48 uA wanted current, and from the
+next window on under 4 uA. The blocker now rises with a 10 ns
+raised-cosine edge from 40 to 50 ns, and the onset windows start at
+50 ns, where the edge ends.
+
+1.21 Balance at the blocker's onset
+-----------------------------------
+
+The first run of the onset figure read 0.918 dB at ff_cold, 120 ns after
+the step, against 0.575 dB settled (schematic), and ``csd`` fell from
+0.644 V to 0.347 V within 20 ns. Scratch decks with ``csd`` and both CS
+gates held by DC paths at ff_cold showed that the CS pair's own
+rectification is not the cause, since M4 rectifies 60 uA more than M3.
+``rfin`` rises by up to 69 mV under the blocker as the CG devices rectify
+into RS1 and the replica tracking follows, and the CS gates follow that
+rise through C3 and C4. The CS pair amplifies it into ``csd`` with its
+low-frequency gain of about 17, and g3 carries it for R3 times C3.
+
+Four attempts were recorded (blocker bench at ff_cold and the cold
+corners, schematic).
+
+1. A faster servo, R4 halved or quartered: 1.15 and 1.22 dB at ff_cold.
+   Once the servo restores ``csd``, M4 must carry M3's extra current and
+   the CS gain rises further, so every speed-up made ff_cold worse.
+2. C4 split between ``rfin`` and ``s2``, and C3 on ``s2`` (s2 falls where
+   rfin rises): the ``csd`` step fell to 181 mV, but the CS current rose by
+   10 % and the worst window read 0.96 to 1.17 dB.
+3. 6 % more CS current to centre the balance between ss_cold and
+   ff_cold: 0.75 and 0.86 dB there, but 1.13 dB at ff, 1.26 V, -40 C with
+   wcs passives.
+4. R3 from 29.9 kohm down to 10.1 kohm, so that g3 returns to vb3 in 20 ns
+   rather than 60 ns: kept.
+
+With the edge of note 1.20, R3 at 10.1 kohm and the new servo, the worst
+window is 0.755 dB at ff_cold on the schematic and 0.915 dB at ff, 1.26 V,
+-40 C with wcs passives, whose settled figure alone is 0.80 dB. That
+crossing stays in the pending list against the 0.8 dB budget.
+
+1.22 CS stage scaled for the stretch noise figure
+-------------------------------------------------
+
+The CS pair scaled by 1.33 (M3 24 um, M4 96 um, the replica with them) with
+C5 at 2 pF and Csh at 0.94 pF read 3.77 dB of noise figure at tt on the
+schematic, and the same stage with M4 at 84 um read 3.84 dB on the
+extracted core, which meets the 4 dB stretch target. The CS output's IIP2
+fell below the project's +16 dBm at the corners that matter. Three
+attempts were recorded (twotone bench, schematic).
+
+1. The review's point, M4 96 um: +15.08 dBm at ff_cold. M4 from 20 to 36
+   fingers at the same current gave +15.00 to +15.58 dBm there, so no N/P
+   ratio of the scaled pair reaches +16 dBm.
+2. M4 at 84 um with R3 at 10.1 kohm: +16.23 dBm at tt, +15.50 dBm at
+   ff_cold (+15.65 dBm extracted) and +14.74 dBm at ss, 1.14 V, -40 C with
+   bcs passives.
+3. A steeper divider, C5 three plates and Csh 1.35 pF: +15.49 dBm at
+   ff_cold and +15.77 dBm at ss_cold.
+
+With the supply filter in place attempt 2 read +15.09 dBm at ff_cold and
++15.13 dBm at ss_cold. The CS stage keeps its sizes, which read +16.29 and
++16.73 dBm there, and nf_stretch stays in the pending list.
+
+1.23 Supply filter without damping of its decap
+-----------------------------------------------
+
+The first supply filter, 5 ohm of rppd and 121 pF of MOS decap with
+nothing in series with the decap, gave the best supply rejection tried
+(-20.9 dB at 1 GHz), but the CS output's IIP2 fell by 0.75 to 0.88 dB at
+every locked corner, to +15.63 dBm at ff_cold (extracted). The decap's
+capacitive impedance at 1 GHz (-j1.3 ohm) turns the phase of M4's drive,
+and the cancellation of the f1 + f2 product is that sensitive to it.
+Scratch runs with 1, 2 and 2.5 ohm in series with the decap gave +15.93,
++16.12 and +16.18 dBm. The filter now has 2 ohm of rppd in series with
+the decap, at 0.03 dB of gain.
+
+1.24 Servo OTA out of saturation
+--------------------------------
+
+The tail MT1 had -3 mV of VSD - VDSAT at ss, 1.14 V, 105 C with bcs
+passives and MB 9 mV at ff_hot (servo bench, schematic). The tail node sits
+at the reference plus the pair's VSG, so MT1 wants it low at the slow, low
+supply corners and MB wants it high at ff_hot, where vb4 is 0.69 V. Five
+attempts failed.
+
+1. A wider tail alone (64 um at 1 um): MT1 rose to 50 mV, MB stayed at
+   11 mV.
+2. A wider pair at the vdd/3 reference: MB fell to -28 mV, because the
+   lower VSG drops the tail node.
+3. A 48 um pair at 0.5 um: 53 degrees of phase margin from the gate load
+   on the sense node.
+4. The pair's body on the tail: MB at -50 mV.
+5. An rhigh RO: loop gain up to 36.8 dB and 66 degrees.
+
+The OTA now senses 5/6 of ``csd`` against 5/12 of the supply, with a 128 um
+tail and a 24 um pair at 0.5 um and an rppd RO of 17.6 kohm. Every device
+keeps at least 60 mV at every locked corner and crossing, and the loop gain
+is 25.2 to 31.4 dB.
+
