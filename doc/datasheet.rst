@@ -112,8 +112,7 @@ reach the loads.
 The core ``lna_core`` is drawn, and its area is the bounding box of the
 drawing (245.81 um by 317.1 um in the GDS that ``make layout`` writes),
 reported as ``lna_core.area_um2`` by ``signoff run`` on the configuration
-of the drawn core in the clean-clone CI run at commit b898bde, whose
-verdict was ``SIGNOFF PASS``. The bias
+of the drawn core in the clean-clone CI run named in section 4.1. The bias
 cells ``replica_bias`` and ``servo_ota`` and the supply filter
 ``supply_filter`` are not drawn. Their area is an estimate from their
 devices, and the whole IP's area is given in the next table as the drawn
@@ -125,9 +124,9 @@ Cell            MOS       MIM       Resistors   Total       Basis
 ==============  ========  ========  ==========  ==========  ================
 lna_core                                        77,946      drawn
 replica_bias    820.7     800.0     373.6       1,994.3     estimate
-servo_ota       110.4     481.0     94.2        685.6       estimate
+servo_ota       255.4     481.0     152.0       888.4       estimate
 supply_filter   11,454.4            226.0       11,680.4    estimate
-Whole IP                                        92,306.3    estimate
+Whole IP                                        92,509.1    estimate
 ==============  ========  ========  ==========  ==========  ================
 
 The estimate was made by ``doc/area_estimate.py`` from the leaf netlists
@@ -138,14 +137,14 @@ as the finger is wide and 0.38 um across (a 0.16 um contact and 0.11 um
 from it to the gate on each side, the kit's layout rules Cnt.a and Cnt.f).
 A MIM capacitor counts its plate and a resistor its body, W x L each. Wells,
 ties, guard rings, spacing and wiring are not counted. The same count
-gives 35,893.4 um2 for ``lna_core``, whose drawing is 2.17 times that. A
+gives 35,890.0 um2 for ``lna_core``, whose drawing is 2.17 times that. A
 drawn ``replica_bias`` and ``servo_ota`` will therefore take more than the
-estimate, about 5,820 um2 if they grow by the core's ratio. The supply
+estimate, about 6,260 um2 if they grow by the core's ratio. The supply
 filter is a dense array of eight decap units and fourteen resistor
 stripes with no signal wiring, and its drawing is estimated at about
 17,600 um2 (the units' gate pitch, gate contacts at both finger ends, a
 substrate tie between rows and the stripes' contact heads), which would
-make the whole IP about 101,400 um2.
+make the whole IP about 101,800 um2.
 
 4. Figures
 ==========
@@ -155,30 +154,35 @@ make the whole IP about 101,400 um2.
 
 Every figure comes from one of the runs in the next table. The view
 "extracted core" is ``lna_core`` from the extraction of its drawing with
-``replica_bias`` and ``servo_ota`` as schematics, and "schematic" is all
-three cells from their schematics. Both views are transistors throughout.
+``replica_bias``, ``servo_ota`` and ``supply_filter`` as schematics, and
+"schematic" is every cell from its schematic. Both views are transistors
+throughout.
 
 ================  ============================  ======================  ================  ==============
 Run               Command                       Run folder              Written (UTC)     View
 ================  ============================  ======================  ================  ==============
-Locked            ``make locked``               build/locked/extracted  2026-12-23 11:05  extracted core
-Locked            ``make locked``               build/locked/schematic  2026-12-23 10:39  schematic
-Crossings         ``make crossings``            build/crossings         2026-12-23 10:59  extracted core
-Sign-off          ``signoff run`` in CI,        commit b898bde          2026-12-23        extracted core
+Locked            ``make locked``, extracted    build/locked/extracted  2026-12-24 01:30  extracted core
+                  part
+Crossings         ``make crossings``            build/crossings         2026-12-24 01:33  extracted core
+Mismatch          ``make mismatch               build/mismatch          MISMATCH_TIME  schematic
+                  VIEW=schematic``
+Sign-off          ``signoff run`` in CI,        commit f4c8205          2026-12-24        extracted core
                   clean clone
-Curves            ``make curves``               build/curves            2026-12-23 13:13  extracted core
-Blocker sweep     ``make blocker-sweep``        build/blocker_sweep     2026-12-23 13:52  extracted core
+Curves            ``make curves``               build/curves            2026-12-24 01:33  extracted core
+Blocker sweep     ``make blocker-sweep``        build/blocker_sweep     SWEEP_TIME  extracted core
 Records           ``make records``              build/records           2026-12-23 16:42  model and
                                                                                           extracted core
 ================  ============================  ======================  ================  ==============
 
 The locked and crossing runs are tabulated corner by corner in the *KOSBAL
-Design Note*, sections 9.1 and 9.2, and the sign-off run's worst corners in
-the results table of the repository overview (*KOSBAL*, section 2). The
-sign-off run's worst-corner figures agree with the locked run's within the
-last digit given there, and its verdict was ``SIGNOFF PASS``, the
-stretch noise figure printed as missed. Note that ``signoff`` labels every figure of
-these runs "schematic", because the bias cells stay schematics.
+Design Note*, sections 9.1 and 9.2, the mismatch run in section 9.3, and
+the sign-off run's worst corners in the results table of the repository
+overview (*KOSBAL*, section 2). The schematic half of ``make locked`` was
+not run for this version. The records were made on the circuit before the
+supply filter, the new servo and the shorter R3, and were not run again
+(section 7). Note that ``signoff`` labels every figure of these runs
+"schematic", because a bench is marked so while any of its cells is
+simulated from its schematic.
 
 4.2 Rows of the sign-off
 ------------------------
@@ -190,33 +194,36 @@ core. Locked columns come from the locked run and crossing columns from the
 crossing run. Rows marked (project) are the project's own, the others the
 specification's. A limit marked tt is judged at tt alone. The stretch rows
 and function_tt repeat the figures of nf, iip3 and function, so only their
-tt figure is given.
+tt figure is given, and balance_mismatch gives the worst of its 30 samples
+at tt.
 
-======================  ====  ===============  =============  ======  =============  =====================  ====================  =====================
-Row                     Unit  Limit            Least          tt      Greatest       Crossings, least       Crossings, greatest   Bench figure
-======================  ====  ===============  =============  ======  =============  =====================  ====================  =====================
-band                    dB    at most 1        0.530 ff_cold  0.590   0.655 ss_hot   0.535 tt_hv_cold_bcs   0.652 tt_lv_hot_wcs   ac.band_dev_db
-s11                     dB    at most -9       -11.28 ff_hot  -11.25  -10.82 ss_hot  -11.22 ss_lv_cold_bcs  -10.89 tt_lv_hot_wcs  ac.s11_max_db
-nf                      dB    at most 5.5      3.63 ss_cold   4.35    5.16 ss_hot    3.51 ff_hv_cold_wcs    5.36 ss_lv_hot_bcs    noise.nf_db
-nf_stretch (stretch)    dB    at most 4, tt                   4.35                                                                noise.nf_db
-                                                              unmet
-nf_rg (project)         dB    at most 5.5      3.71 ss_cold   4.45    5.24 ss_hot    3.61 ff_hv_cold_wcs    5.44 ss_lv_hot_bcs    noise_rg.nf_db
-blocker_imbalance       dB    at most 1        0.127 ss_hot   0.296   0.535 ff_cold  0.046 ss_lv_cold_bcs   0.883 ff_hv_cold_wcs  blocker.imbalance_db
-iip3                    dBm   at least -5      6.08 ss_cold   7.21    8.49 ff_cold   6.33 ss_lv_hot_bcs     7.96 ff_hv_cold_wcs   twotone.iip3_dbm
-iip3_stretch (stretch)  dBm   at least 4, tt                  7.21                                                                twotone.iip3_dbm
-iip2_cs (project)       dBm   at least 16      16.39 ff_cold  17.83   19.00 ff_hot   15.84 ss_lv_cold_bcs,  19.86 ff_hv_hot_wcs   twotone.iip2_cs_dbm
-                                                                                     unmet
-servo_pm                deg   at least 60      73.18 ss_cold  78.61   85.43 ff_hot   71.27 ff_hv_cold_wcs   86.78 ss_lv_hot_bcs   servo.pm_deg
-power                   mW    at most 8.5, tt  3.45 ss_cold   4.13    4.86 ff_hot    3.50 ss_lv_cold_bcs    4.77 ff_hv_hot_wcs    power.p_mw
-function_tt             dB    at least 3, tt                  4.10                                                                function.gain_db
-function                dB    at least 3       3.34 ss_hot    4.10    4.70 ff_cold   3.16 ss_lv_hot_bcs     4.91 ff_hv_cold_wcs   function.gain_db
-startup                 mV    at most 50       1.49 ss_cold   8.29    15.41 ff_hot   4.29 ss_lv_cold_bcs    14.37 ff_hv_hot_wcs   startup.vcs_err_mv
-balance_mismatch        dB    at most 1, tt    0.451 ff_hot   0.587   0.949 ss_cold  not run                not run               balance.imbalance_db,
-                                                                                                                                  worst of 30 samples
-psr_0g4 (project)       dB    at most -4       -7.00 ss_hot   -6.47   -5.70 ff_cold  -7.38 ss_lv_hot_bcs    -5.45 ff_hv_cold_wcs  supply.psr_0g4_db
-psr_1g (project)        dB    at most -4       -6.86 ss_hot   -6.34   -5.57 ff_cold  -7.24 ss_lv_hot_bcs    -5.33 ff_hv_cold_wcs  supply.psr_1g_db
-psr_2g5 (project)       dB    at most -4       -6.10 ss_hot   -5.66   -4.98 ff_cold  -6.52 ss_lv_hot_bcs    -4.71 ff_hv_cold_wcs  supply.psr_2g5_db
-======================  ====  ===============  =============  ======  =============  =====================  ====================  =====================
+========================  ====  ===============  =============  ======  ==============  =====================  =====================  =====================
+Row                       Unit  Limit            Least          tt      Greatest        Crossings, least       Crossings, greatest    Bench figure
+========================  ====  ===============  =============  ======  ==============  =====================  =====================  =====================
+band                      dB    at most 1        0.527 ff_cold  0.588   0.653 ss_hot    0.531 tt_hv_cold_bcs   0.650 tt_lv_hot_wcs    ac.band_dev_db
+s11                       dB    at most -9       -11.30 ff_hot  -11.26  -10.81 ss_hot   -11.25 ss_lv_cold_bcs  -10.88 tt_lv_hot_wcs   ac.s11_max_db
+nf                        dB    at most 5.5      3.64 ss_cold   4.37    5.19 ss_hot     3.52 ff_hv_cold_wcs    5.39 ss_lv_hot_bcs     noise.nf_db
+nf_stretch (stretch)      dB    at most 4, tt                   4.37                                                                  noise.nf_db
+nf_rg (project)           dB    at most 5.5      3.72 ss_cold   4.47    5.27 ff_hot     3.62 ff_hv_cold_wcs    5.47 ss_lv_hot_bcs     noise_rg.nf_db
+blocker_imbalance         dB    at most 1        0.266 ff_hot   0.383   0.709 ff_cold   0.148 ss_lv_cold_bcs   0.888 ff_hv_cold_wcs   blocker.imbalance_db
+blocker_budget (project)  dB    at most 0.8      0.266 ff_hot   0.383   0.709 ff_cold   0.148 ss_lv_cold_bcs   0.888 ff_hv_cold_wcs   blocker.imbalance_db
+iip3                      dBm   at least -5      5.96 ss_cold   7.09    8.38 ff_cold    6.23 ss_lv_hot_bcs     7.84 ff_hv_cold_wcs    twotone.iip3_dbm
+iip3_stretch (stretch)    dBm   at least 4, tt                  7.09                                                                  twotone.iip3_dbm
+iip2_cs (project)         dBm   at least 16      16.30 ff_cold  17.28   18.83 ff_hot    15.68 ss_lv_cold_bcs   19.31 ff_hv_hot_wcs    twotone.iip2_cs_dbm
+servo_pm                  deg   at least 60      74.09 ff_cold  77.38   80.03 ss_hot    74.37 tt_hv_cold_bcs   80.02 tt_lv_hot_wcs    servo.pm_deg
+servo_margin (project)    mV    at least 50      55.73 ss_cold  118.94  183.55 ff_cold  56.40 ss_lv_cold_bcs   182.49 ff_hv_cold_wcs  servo.servo_margin_mv
+power                     mW    at most 8.5, tt  3.41 ss_cold   4.09    4.86 ff_hot     3.47 ss_lv_cold_bcs    4.76 ff_hv_hot_wcs     power.p_mw
+function_tt               dB    at least 3, tt                  4.02                                                                  function.gain_db
+function                  dB    at least 3       3.26 ss_hot    4.02    4.62 ff_cold    3.08 ss_lv_hot_bcs     4.81 ff_hv_cold_wcs    function.gain_db
+startup                   mV    at most 50       1.00 ff_hot    3.14    5.76 ss_cold    1.41 tt_hv_cold_bcs    4.25 tt_lv_hot_wcs     startup.vcs_err_mv
+balance_mismatch          dB    at most 1, tt                   0.778                                                                 balance.imbalance_db
+balance_1g (project)      dB    at most 1        0.173 ff_cold  0.303   0.616 ss_hot    0.006 ff_hv_hot_wcs    0.866 ss_lv_hot_bcs    ac.imbalance_1g_db
+psr_0g4 (project)         dB    at most -8       -13.23 ss_hot  -12.61  -11.75 ff_cold  -13.15 tt_lv_hot_wcs   -11.90 tt_hv_cold_bcs  supply.psr_0g4_db
+psr_1g (project)          dB    at most -15      -18.39 ss_hot  -18.06  -17.51 ff_cold  -18.81 ss_lv_hot_bcs   -17.16 ff_hv_cold_wcs  supply.psr_1g_db
+psr_2g5 (project)         dB    at most -15      -25.18 ff_hot  -24.65  -23.91 ss_cold  -26.05 ss_lv_hot_bcs   -23.19 ff_hv_cold_wcs  supply.psr_2g5_db
+model_gain                dB    at most 0.5      0.004 ss_hot   0.004   0.015 ff_cold   0.000 tt_lv_hot_wcs    0.018 tt_hv_cold_bcs   model.gain_err_db
+model_function (project)  dB    at least 3       3.26 ss_hot    4.01    4.61 ff_cold    3.08 ss_lv_hot_bcs     4.80 ff_hv_cold_wcs    model.model_gain_db
+========================  ====  ===============  =============  ======  ==============  =====================  =====================  =====================
 
 The rows mean the following.
 
@@ -227,69 +234,85 @@ The rows mean the following.
   gate resistance of every drawn unit of M1 to M4, worked out from the
   drawing, because the extraction gives none.
 - blocker_imbalance: output imbalance at 1.0 GHz with a -40 dBm tone under
-  a -10 dBm blocker at 1.7 GHz.
+  a -10 dBm blocker at 1.7 GHz, the worst 10 ns window from the end of the
+  blocker's 10 ns edge to the settled windows 1.7 us later.
+  blocker_budget holds the same figure at 0.8 dB, which keeps 0.2 dB for
+  mismatch.
 - iip3, iip3_stretch: two-tone IIP3 of the differential output at 1.0 and
   1.1 GHz. iip2_cs is the IIP2 of ``outn`` alone, from the f1 + f2 product
   of the same tones.
 - servo_pm: phase margin of the servo loop that holds the common-source
-  drains at mid-supply.
+  drains at mid-supply. servo_margin is the least VDS - VDSAT of the servo
+  OTA's devices.
 - power: supply power at tt, the reference current included.
 - function_tt, function: differential current gain at 1 GHz of the whole
   circuit in a transient from power-up, -40 dBm tone.
 - startup: error of the common-source drains from mid-supply 20 us after a
   1 us supply ramp.
 - balance_mismatch: small-signal output imbalance at 1 GHz, worst of 30
-  fixed-seed mismatch samples.
+  fixed-seed mismatch samples. balance_1g is the same figure without
+  mismatch at every corner.
 - psr_0g4, psr_1g, psr_2g5: supply ripple to the differential output
   against the same voltage at the source, at 0.4, 1 and 2.5 GHz (section
   5).
+- model_gain, model_function: the Verilog-A model's gain at 1 GHz against
+  the transistors', and the model's gain itself (section 7).
 
 Every row of the specification is met wherever it was run, apart from the
-stretch noise figure. The project's iip2_cs misses its limit at one
-crossing (section 8).
+stretch noise figure. Three figures of the project miss their limit at one
+crossing each: iip2_cs (+15.68 dBm at ss_lv_cold_bcs), blocker_budget
+(0.888 dB at ff_hv_cold_wcs), and the plan's 5.2 dB for nf and nf_rg after
+the specification (section 8).
 
 4.3 Rows stated on the schematic
 --------------------------------
 
-The specification states three rows on the schematic. They are given on
-the schematic in the next table, from the locked run of the schematic view.
-The crossings were not run on the schematic.
+The specification states three rows on the schematic. The schematic view
+was run for this version only by the mismatch run, whose nominal runs
+without mismatch give them at tt, ff_cold and ff_hv_cold_wcs in the next
+table. The other corners were not run on the schematic.
 
-=================  ====  ===========  ===============  ======  ===============
-Row                Unit  Limit        Least            tt      Greatest
-=================  ====  ===========  ===============  ======  ===============
-blocker_imbalance  dB    at most 1    0.098 ss_hot     0.330   0.575 ff_cold
-iip3               dBm   at least -5  6.30 ss_cold     7.47    8.90 ff_cold
-servo_pm           deg   at least 60  73.30 ss_cold    78.73   85.52 ff_hot
-=================  ====  ===========  ===============  ======  ===============
+=================  ====  ===========  ======  =======  ==============
+Row                Unit  Limit        tt      ff_cold  ff_hv_cold_wcs
+=================  ====  ===========  ======  =======  ==============
+blocker_imbalance  dB    at most 1    0.425   0.755    0.915
+iip3               dBm   at least -5  7.34    8.78     8.16
+servo_pm           deg   at least 60  77.54   74.29    75.01
+=================  ====  ===========  ======  =======  ==============
 
 4.4 Further figures
 -------------------
 
-The ac and twotone benches print further figures that are not rows. They
+The benches print further figures that are not rows. They
 are given in the next table from the same locked and crossing runs, on the
 extracted core.
 
-==============================  ====  ===============  =======  ==============  =====================  =====================
-Figure                          Unit  Least            tt       Greatest        Crossings, least       Crossings, greatest
-==============================  ====  ===============  =======  ==============  =====================  =====================
-Differential current gain at    dB    3.343 ss_hot     4.101    4.707 ff_cold   3.16 ss_lv_hot_bcs     4.907 ff_hv_cold_wcs
+=================================  ====  ===============  =======  ==============  =====================  =====================
+Figure                             Unit  Least            tt       Greatest        Crossings, least       Crossings, greatest
+=================================  ====  ===============  =======  ==============  =====================  =====================
+Differential current gain at       dB    3.26 ss_hot      4.018    4.621 ff_cold   3.079 ss_lv_hot_bcs    4.814 ff_hv_cold_wcs
 1 GHz (ac.gain_1g_db)
-Lower 1 dB band edge            GHz   0.07417 ss_hot   0.08284  0.0936 ff_hot   0.07365 ss_hv_hot      0.09503 ff_lv_hot
+Lower 1 dB band edge               GHz   0.07708 ss_hot   0.0862   0.09798 ff_hot  0.07667 ss_hv_hot      0.09929 ff_lv_hot
 (ac.f_low_ghz)
-Upper 1 dB band edge            GHz   3.029 ss_hot     3.179    3.341 ff_cold   3.037 tt_lv_hot_wcs    3.326 tt_hv_cold_bcs
+Upper 1 dB band edge               GHz   3.031 ss_hot     3.183    3.346 ff_cold   3.039 tt_lv_hot_wcs    3.332 tt_hv_cold_bcs
 (ac.f_high_ghz)
-Output imbalance over the band  dB    0.2128 ff_cold   0.3801   0.735 ss_hot    0.2235 ff_lv_hot       0.912 ss_lv_hot_bcs
+Output imbalance over the band     dB    0.3204 ff_cold   0.4722   0.8163 ss_hot   0.1913 ff_hv_cold_wcs  0.9922 ss_lv_hot_bcs
 (ac.imbalance_band_db)
-Output phase error over the     deg   7.193 ff_cold    8.284    9.528 ss_hot    7.354 tt_hv_cold_bcs   9.454 ss_hv_hot
+Output phase error over the        deg   7.137 ff_cold    8.273    9.558 ss_hot    7.305 tt_hv_cold_bcs   9.475 ss_hv_hot
 band (ac.phase_err_band_deg)
-Capacitance at rfin, 2.5 GHz    pF    0.7163 ss_hot    0.7284   0.7497 ff_cold  0.7175 ss_hv_hot       0.7452 tt_hv_cold_bcs
+Capacitance at rfin, 2.5 GHz       pF    0.7139 ss_hot    0.7257   0.7467 ff_cold  0.7151 ss_hv_hot       0.7424 tt_hv_cold_bcs
 (ac.cin_pf)
-IIP3 of outp alone              dBm   -0.1397 ss_cold  0.8682   1.786 ff_hot    0.1233 ss_lv_cold_bcs  1.453 ff_hv_hot_wcs
+IIP3 of outp alone                 dBm   -0.2074 ss_cold  0.8154   1.75 ff_hot     0.071 ss_lv_cold_bcs   1.393 ff_hv_hot_wcs
 (twotone.iip3_p_dbm)
-IIP3 of outn alone              dBm   0.9448 ss_cold   2.116    3.285 ff_hot    1.243 ss_lv_cold_bcs   3.022 ff_lv_hot
+IIP3 of outn alone                 dBm   0.9538 ss_cold   2.127    3.351 ff_hot    1.28 ss_lv_cold_bcs    3.082 ff_lv_hot
 (twotone.iip3_n_dbm)
-==============================  ====  ===============  =======  ==============  =====================  =====================
+Blocker imbalance, settled         dB    0.0419 ff_hot    0.1907   0.4145 ff_cold  0.0438 ff_lv_hot       0.7595 ff_hv_cold_wcs
+windows (blocker.imbalance_
+settled_db)
+Servo loop gain (servo.lg_db)      dB    26.13 ff_hot     28.07    29.83 ss_cold   24.98 ss_lv_hot_bcs    31.1 ff_hv_cold_wcs
+Supply filter drop                 mV    16.05 ss_cold    16.9     17.55 ff_hot    13.98 ss_lv_cold_bcs   20.21 ff_hv_hot_wcs
+(supply.vddf_drop_mv)
+=================================  ====  ===============  =======  ==============  =====================  =====================
 
 The differential current gain is that of ``|Ip - In|`` into a 100 ohm
 reference per volt of source EMF. The output imbalance is the largest
@@ -300,21 +323,23 @@ largest departure of the two outputs from antiphase over the same band.
 ------------
 
 The balance row is judged on 30 fixed-seed mismatch samples at tt, and its
-figure is the worst sample, 0.587 dB on the extracted core in the locked
-run and in the sign-off run. The locked run repeats the same 30 seeds at
-the other locked corners, with worst samples from 0.451 dB at ff_hot to
-0.949 dB at ss_cold, where the small-signal imbalance without mismatch is
-already 0.4868 dB (ac.imbalance_1g_db). Only the worst sample of each
-corner is recorded, so no mean, standard deviation or distribution of the
-samples is given. The crossings were run without mismatch.
+figure is the worst sample, 0.778 dB on the extracted core in the locked
+run. The locked run repeats the same 30 seeds at the other locked corners,
+with worst samples of 0.660 dB at ff_hot, 0.711 dB at ff_cold, 1.013 dB
+at ss_hot and 1.126 dB at ss_cold, where the small-signal imbalance
+without mismatch is 0.62 and 0.57 dB. One seed at ss_cold (sample 4) gave
+a false operating point in that run (vb3 at -2.08 V), and reads 79 dB.
+
+MISMATCH_PARAGRAPH
 
 5. Power and supply rejection
 =============================
 
-The supply current is 3.44 mA at tt, from the operating point of the
-schematic in the *KOSBAL Design Note*, section 2. Of it, the common-source
-pair draws 1.61 mA, M1 0.51 mA, M2 0.45 mA, the replica bias
-0.81 mA and the servo 0.035 mA. The power row (section 4.2) gives the
+The supply current is 3.44 mA at tt without the supply filter, from the
+operating point of the schematic in the *KOSBAL Design Note*, section 2.
+Of it, the common-source pair draws 1.61 mA, M1 0.51 mA, M2 0.45 mA, the
+replica bias 0.81 mA and the servo 0.039 mA. The filter's drop lowers it
+to 3.41 mA. The power row (section 4.2) gives the
 supply power from the power bench, the average over 5 to 6 us after a 1 us
 supply ramp, at every corner.
 
@@ -326,8 +351,8 @@ from the vdd pin and 121 pF of NMOS decap to vss behind 2 ohm of rppd. The
 decap and the pin inductance resonate at about 0.46 GHz, and the filter's
 resistors overdamp that resonance, so that the ripple at the output falls
 steadily from 0.1 to 5 GHz. With the pin model shorted the same bench
-reads -11.89, -15.16 and -16.22 dB at 0.4, 1 and 2.5 GHz at ff_cold, the
-worst locked corner, on the extracted core. The filter drops 16 to 18 mV
+reads -11.89, -15.17 and -16.23 dB at 0.4, 1 and 2.5 GHz at ff_cold, the
+worst locked corner, on the extracted core (locked run). The filter drops 16 to 18 mV
 at the locked corners, and with its impedance at RF it lowers the gain at
 1 GHz by 0.07 dB (*KOSBAL Design Note*, section 9.4).
 
@@ -354,7 +379,7 @@ picture.
    differential current gain over the band (middle) and small-signal
    output imbalance ``20 log10(|Ip| / |In|)`` over the band (bottom), at
    the five locked corners (heavier lines) and the eight crossings. Curves
-   run (``make curves``, build/curves, written 2026-12-23 13:13 UTC),
+   run (``make curves``, build/curves, written 2026-12-24 01:33 UTC),
    extracted core.
 
 .. figure:: datasheet/s11.png
@@ -363,7 +388,7 @@ picture.
    Figure 2. Input reflection from the 50 ohm source over 0.4 to 2.5 GHz
    at the thirteen corners, with the -9 dB limit dashed. Every corner
    reflects most at 2.5 GHz. Curves run (``make curves``, build/curves,
-   written 2026-12-23 13:13 UTC), extracted core.
+   written 2026-12-24 01:33 UTC), extracted core.
 
 .. figure:: datasheet/nf.png
    :width: 90 %
@@ -378,7 +403,7 @@ picture.
    outside the band. Interpolated at 2.5 GHz as the noise bench
    interpolates at 1 GHz, the same crossing reads 5.56 dB, a figure
    worked out from the run's spectrum that is not in the CSV. Curves run
-   (``make curves``, build/curves, written 2026-12-23 13:13 UTC),
+   (``make curves``, build/curves, written 2026-12-24 01:33 UTC),
    extracted core.
 
 .. figure:: datasheet/blocker_imbalance.png
@@ -400,7 +425,7 @@ picture.
 
    Figure 5. The drawn ``lna_core``, 245.81 um by 317.1 um, rendered by
    ``make layout-png`` from the GDS that ``make layout`` writes. The
-   drawing is the one signed off in the CI run at commit b898bde. The MIM
+   drawing is the one signed off in the CI run at commit f4c8205. The MIM
    plates, 35,500 um2 by the count of section 3, cover close to half of
    its area.
 
@@ -414,18 +439,18 @@ order with the coupling networks' low-frequency pole, a zero of the cubic
 terms, and the output admittance of each output (*KOSBAL Design Note*,
 section 10). Its parameters are fitted at each corner from runs of the
 transistors that the sign-off makes. The next table compares it with the
-extracted core at the locked corners (sign-off run of section 4.1, commit
-b898bde, model bench).
+extracted core at the locked corners (locked run of section 4.1, model
+bench).
 
 =======  ==============  ==========  ============  ============  ============  ============
 Corner   Gain (dB)       Model gain  IIP3 (dBm)    Model IIP3    IIP2 (dBm)    Model IIP2
                          error (dB)                (dBm)         differential  (dBm)
 =======  ==============  ==========  ============  ============  ============  ============
-tt       4.1005          0.0017      7.21          7.63          19.93         20.46
-ss_cold  4.1623          0.0003      6.08          6.54          19.24         19.83
-ss_hot   3.3430          0.0007      6.20          5.95          16.79         17.15
-ff_cold  4.7070          0.0127      8.49          9.06          21.30         22.00
-ff_hot   3.9780          0.0074      7.90          8.23          18.98         19.35
+tt       4.018           0.0045      7.09          7.47          20.33         20.90
+ss_cold  4.079           0.0109      5.96          6.39          19.73         20.39
+ss_hot   3.260           0.0035      6.09          5.83          16.96         17.33
+ff_cold  4.621           0.0155      8.38          8.89          21.98         22.74
+ff_hot   3.889           0.0098      7.76          8.04          19.28         19.66
 =======  ==============  ==========  ============  ============  ============  ============
 
 The specification's row holds the gain error at 0.5 dB at every corner. The
@@ -434,9 +459,11 @@ to the third order only.
 
 The long records are made on the model by ``make records`` (model part
 run on 2026-12-23 at 16:42 UTC from the fit run ``build/records/fit``, with
-the transistor points of the record benches on the extracted core). The
-tables and plots are in ``doc/records/``, each naming its runs. The next
-table gives the model against the transistor points.
+the transistor points of the record benches on the extracted core). They
+describe the circuit before the supply filter, the new servo and the
+shorter R3, and were not run again for this version. The tables and plots
+are in ``doc/records/``, each naming its runs. The next table gives the
+model against the transistor points.
 
 =======  =========  ===========  ============  ============  =============
 Corner   Frequency  IIP3 model   IIP3          P1dB model    P1dB
@@ -503,30 +530,39 @@ crossing runs unless another source is named.
 =======================  ==================================================  ======================
 Item                     Figure                                              Target
 =======================  ==================================================  ======================
-nf_stretch               4.35 dB at tt, unmet (5.16 dB at ss_hot and 5.36    at most 4 dB at tt,
-                         dB at ss_lv_hot_bcs). The common-source pair makes  stretch row
-                         about 80 % of the added noise, so the target is
-                         out of reach of this topology (*KOSBAL Design
-                         Review*, finding 5).
-iip2_cs at one crossing  +15.84 dBm at ss_lv_cold_bcs, unmet. M4 from 20 to  at least +16 dBm,
-                         28 fingers, a flatter output divider and 5 % more   project row
-                         common-source current reached +15.86 dBm at best
-                         (*KOSBAL Failures*, note 1.10). The locked corners
-                         read +16.39 dBm or more.
-Blocker path moves       The common-gate and common-source paths move 0.31   at most 0.5 dB, design
-                         to 0.82 dB apart under the blocker at the locked    plan
-                         corners and up to 0.73 dB at the crossings.
+nf_stretch               4.37 dB at tt, unmet. A common-source pair scaled   at most 4 dB at tt,
+                         by 1.33 met it (3.84 dB) but lost the common-       stretch row
+                         source output's IIP2 below +16 dBm at ff_cold and
+                         ss_cold in three attempts (*KOSBAL Failures*, note
+                         1.22).
+Noise figure budget      nf 5.19 dB at ss_hot, 5.39 dB at ss_lv_hot_bcs;     at most 5.2 dB,
+                         nf_rg 5.27 dB at ss_hot and ff_hot, 5.47 dB at      design plan
+                         ss_lv_hot_bcs.
+iip2_cs at one crossing  +15.68 dBm at ss_lv_cold_bcs, unmet (*KOSBAL        at least +16 dBm,
+                         Failures*, note 1.10). The locked corners read      project row
+                         +16.30 dBm or more.
+Blocker budget at one    0.888 dB at ff_hv_cold_wcs from the onset, 0.760    at most 0.8 dB,
+crossing                 dB settled (*KOSBAL Failures*, note 1.21).          project row
+Blocker under mismatch   The blocker figure exceeds 1 dB for some of the 30  every seed within
+                         seeds at ff_cold and ff_hv_cold_wcs (mismatch run,  1 dB, design plan
+                         schematic, section 4.5).
+Balance at the ss        The worst of 30 seeds is 1.126 dB at ss_cold and    the row is judged at
+corners                  1.013 dB at ss_hot, and one seed at ss_cold gave a  tt (0.778 dB)
+                         false operating point (section 4.5).
+Blocker path moves       The common-gate and common-source paths move 0.30   at most 0.5 dB, design
+                         to 0.84 dB apart under the blocker at the locked    plan
+                         corners and 0.23 to 0.74 dB at the crossings.
                          blocker_imbalance is met everywhere.
 CG drain headroom        Under the -10 dBm blocker M1's VDS falls below its  VDS above VDSAT,
-                         VDSAT by up to 60 mV (tt_lv_hot_wcs) and by 20 mV   design plan
+                         VDSAT by up to 68 mV (tt_lv_hot_wcs) and by 27 mV   design plan
                          at ss_hot, after three attempts (*KOSBAL
-                         Failures*, note 1.9). At a -5 dBm blocker both
-                         common-gate devices leave saturation at tt and
-                         ff_cold (figure 4).
+                         Failures*, note 1.9).
 Replica feed headroom    Under the blocker the replica feeds leave           saturation, design
-                         saturation by a few mV, MP1 by 6 mV at ss_cold and  plan
-                         MN1 by 15 mV at ss_hot (*KOSBAL Failures*, note
-                         1.12).
+                         saturation at the ss corners, MP1 by 13 mV at       plan
+                         ss_cold and MN1 by 26 mV at ss_hot (*KOSBAL
+                         Failures*, note 1.12).
+Servo loop gain          24.98 dB at ss_lv_hot_bcs and 31.1 dB at            25 to 30 dB, design
+                         ff_hv_cold_wcs, phase margin 74 degrees or more.    plan
 rfin route resistance    0.83 ohm summed from the pin to M1's sources (0.60  at most 0.5 ohm,
                          ohm) and to the coupling plates, worked out from    design review
                          the drawn geometry (*KOSBAL Failures*, note 1.14).
@@ -538,6 +574,6 @@ Bias cells not drawn     replica_bias, servo_ota and supply_filter are       the
                          an estimate (section 3).
 =======================  ==================================================  ======================
 
-The noise figure is held at 1 GHz only. The mismatch run covers the
-small-signal balance alone, and the crossings ran without mismatch. The
-blocker is applied at 1.7 GHz only.
+The noise figure is held at 1 GHz only. The crossings ran without
+mismatch, and the mismatch run was made on the schematic. The blocker is
+applied at 1.7 GHz only.

@@ -296,9 +296,10 @@ the blocker's peaks at every corner and crossing, and that the replica feeds
 stay in saturation. The blocker bench prints both margins from the devices'
 own vdss. Three attempts (failure notes 1.9 and 1.12) raised M1's worst
 margin from -98 mV to -60 mV (tt, 1.14 V, 105 C, wcs, extracted core), at
-0.1 dB of noise figure, and the imbalance barely followed it. The budget stays open with
-its figures in the pending list, and every corner and crossing meets the
-blocker row.
+0.1 dB of noise figure, and the imbalance barely followed it. The supply
+filter's drop of about 17 mV later took it to -68 mV. The budget stays open
+with its figures in the pending list, and every corner and crossing meets
+the blocker row.
 
 8. Layout
 =========
@@ -445,16 +446,16 @@ DC, and prints the differential output current per volt of ripple against
 the differential output current per volt of source EMF. It also prints the
 DC drop across the supply filter (``vddf_drop_mv``) from an operating
 point. The figures at the locked corners on the extracted core are given
-in the next table.
+in the next table (``make locked``, extracted part, build/locked/extracted).
 
 =======  =========  =======  =======  =======
 Corner   Drop (mV)  0.4 GHz  1 GHz    2.5 GHz
 =======  =========  =======  =======  =======
-tt       16.9       -12.61   -18.05   -24.63
-ss_cold  16.0       -12.69   -17.74   -23.90
-ss_hot   16.9       -13.22   -18.38   -24.59
-ff_cold  17.1       -11.74   -17.50   -24.43
-ff_hot   17.6       -12.22   -18.12   -25.16
+tt       16.9       -12.61   -18.06   -24.65
+ss_cold  16.0       -12.69   -17.74   -23.91
+ss_hot   16.9       -13.23   -18.39   -24.61
+ff_cold  17.1       -11.75   -17.51   -24.44
+ff_hot   17.5       -12.23   -18.13   -25.18
 =======  =========  =======  =======  =======
 
 Figures are in dB against the signal. Without the filter the same bench
@@ -472,8 +473,10 @@ The decap is damped by 2 ohm in series. Without it the ripple fell to
 impedance at 1 GHz (-j1.3 ohm) turned the phase of M4's drive, which the
 cancellation of the CS output's f1 + f2 product cannot bear: ``iip2_cs``
 fell by 0.75 to 0.88 dB at every locked corner, to +15.63 dBm at ff_cold.
-With the 2 ohm it reads +16.12 dBm there and +16.56 dBm at ss_cold, 0.27
-and 0.46 dB below the core without the filter.
+With the 2 ohm it read +16.12 dBm there and +16.56 dBm at ss_cold, 0.27
+and 0.46 dB below the core without the filter (extracted core, before the
+new servo and the shorter R3, which read +16.30 and +16.64 dBm in the
+locked run).
 
 The kit's sg13_lv model at rfmode=0 gives the decap no channel resistance.
 The kit's NQS card (that of rfmode=1 with its fixed RF-layout gate
@@ -488,10 +491,11 @@ degenerates M4. On the extracted core the gain at 1 GHz falls by 0.07 dB
 at tt and ss_hot, of which the DC drop makes 0.035 dB, the largest S11
 rises by 0.03 dB at ss_hot, and the noise figure by 0.01 dB. The imbalance
 at 1 GHz grows by 0.09 to 0.10 dB, so that the worst of the 30 mismatch
-samples reads 0.71 dB at tt and 1.05 dB at ss_cold, against 0.59 and
-0.95 dB without the filter. The function row reads 3.27 dB at ss_hot
-against 3.34 dB. Under the blocker M1's drain margin falls from -20 to
--28 mV at ss_hot.
+samples read 0.71 dB at tt and 1.05 dB at ss_cold, against 0.59 and
+0.95 dB without the filter (0.78 and 1.13 dB in the locked run of the
+final circuit). The function row reads 3.26 dB at ss_hot against
+3.34 dB. Under the blocker M1's drain margin falls from -20 to -27 mV at
+ss_hot.
 
 10. Behavioural model
 =====================
@@ -536,26 +540,28 @@ gains at 1 GHz, their difference ``gain_err_db`` (the row ``model_gain``),
 and IIP3 and the differential IIP2 (f1 + f2) of both.
 
 The next table gives the comparison at the five locked corners, from the
-whole sign-off run of ``.ci/run`` on a clean clone at commit b898bde
-(extracted core against the model fitted to it at the same corner).
+extracted part of ``make locked`` (build/locked/extracted, written
+2026-12-24 01:30 UTC; extracted core against the model fitted to it at the
+same corner).
 
 =======  ==============  ==========  ===========  ===========  ===========  ===========
 Corner   Gain extracted  Gain error  IIP3         IIP3 model   IIP2         IIP2 model
          (dB)            (dB)        extracted    (dBm)        extracted    (dBm)
                                      (dBm)                     (dBm)
 =======  ==============  ==========  ===========  ===========  ===========  ===========
-tt       4.1005          0.0017      7.21         7.63         19.93        20.46
-ss_cold  4.1623          0.0003      6.08         6.54         19.24        19.83
-ss_hot   3.3430          0.0007      6.20         5.95         16.79        17.15
-ff_cold  4.7070          0.0127      8.49         9.06         21.30        22.00
-ff_hot   3.9780          0.0074      7.90         8.23         18.98        19.35
+tt       4.018           0.0045      7.09         7.47         20.33        20.90
+ss_cold  4.079           0.0109      5.96         6.39         19.73        20.39
+ss_hot   3.260           0.0035      6.09         5.83         16.96        17.33
+ff_cold  4.621           0.0155      8.38         8.89         21.98        22.74
+ff_hot   3.889           0.0098      7.76         8.04         19.28        19.66
 =======  ==============  ==========  ===========  ===========  ===========  ===========
 
 Three limits of the model's form are known. The transistors' two IM3
-sidebands differ by about 4 dB (11.1 dBm below, 7.2 dBm above at tt),
-because the second-order terms at f2 - f1 move the bias, which a memoryless
-cubic cannot follow, so the fit takes the larger sideband. The model's IIP3
-still reads -0.25 to +0.57 dB from the transistors', because its common-mode
+sidebands differed by about 4 dB (11.1 dBm below, 7.2 dBm above at tt, on
+the circuit before the supply filter), because the second-order terms at
+f2 - f1 move the bias, which a memoryless cubic cannot follow, so the fit
+takes the larger sideband. The model's IIP3 still reads -0.26 to +0.51 dB
+from the transistors' (table above), because its common-mode
 cubic (about twice the differential one) reaches the differential load
 current through the unequal output admittances (gout_p 3.4 mS, gout_n
 1.06 mS), and real coefficients lose the phase with which it does so on the
@@ -665,14 +671,14 @@ Capacitance at rfin        0.65 pF       0.72 to 0.75 pF       drawn core, S11 s
                                          extracted             better
 Blocker path moves         0.5 dB        0.31 to 0.82 dB       section 4, row met
 CG drain headroom          VDS > VDSAT   M1 -68 mV worst       section 7, failure note 1.9
-Replica feeds              saturated     MP1, MN1 to -15 mV    failure note 1.12
+Replica feeds              saturated     MP1 -13, MN1 -26 mV   failure note 1.12
 Local supply decoupling    MIM in core   ``supply_filter``,    an undamped decap resonates with the
                                          5 ohm, 121 pF MOS     pin in the band (failure note 1.11)
                                          behind 2 ohm
 replica_bias current       0.8 mA        0.81 mA               CS copy raised with the CS current
 CG copy scale              1/10          1/60                  larger RS1R lets RT stay large for
                                                                noise
-Servo loop gain            25 to 30 dB   25.2 to 31.4 dB       the cold corners are highest, phase
+Servo loop gain            25 to 30 dB   24.98 to 31.1 dB      the cold corners are highest, phase
                                                                margin 74 deg or more (failure note 1.24)
 Blocker from onset         0.8 dB        0.89 dB at ff, 1.26   the small-signal balance there is
                                          V, -40 C, wcs         0.76 dB settled (section 4)
@@ -696,7 +702,9 @@ analog configuration ``signoff/lna_core.toml`` takes about 10 s.
 14. Not run
 ===========
 
-The model bench was not run at the eight crossing corners, and the tables
-of section 9 come from runs made before the model existed, with the same
-circuit and layout. The records were run at tt and at the worst locked
-corner of each figure only.
+The schematic half of ``make locked`` was not run for this version, so
+section 9.1 gives the extracted core alone. ``make mismatch`` was run on
+the schematic view only (section 9.3). The long records were not run again
+after the supply filter, the new servo and the shorter R3, so they describe
+the circuit before them. The records were run at tt and at the worst
+locked corner of each figure only.

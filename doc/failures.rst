@@ -170,8 +170,9 @@ corners (hot, 1.14 V), and the margin barely moves the blocker imbalance
 (note 1.8). RD 20 % lower was kept. A later 8 % raise of the replica feeds
 took most of the gain back (-80 mV), so it was dropped, and RS1, RS2 and
 their replica drop were lowered 10 % instead. The worst margin of the final
-design is -60 mV for M1 at tt_lv_hot_wcs (extracted core, make crossings),
-and the budget stays open in the pending list with that figure.
+design was -60 mV for M1 at tt_lv_hot_wcs (extracted core, make crossings),
+and -68 mV once the supply filter's drop was added. The budget stays open
+in the pending list with that figure.
 
 1.10 CS-output IIP2 under 16 dBm at a cold crossing
 ---------------------------------------------------
@@ -440,6 +441,7 @@ attempts failed.
 
 The OTA now senses 5/6 of ``csd`` against 5/12 of the supply, with a 128 um
 tail and a 24 um pair at 0.5 um and an rppd RO of 17.6 kohm. Every device
-keeps at least 60 mV at every locked corner and crossing, and the loop gain
-is 25.2 to 31.4 dB.
+keeps at least 55.7 mV at every locked corner and crossing, and the loop
+gain is 25.0 to 31.1 dB (``make locked`` and ``make crossings``, extracted
+core with the supply filter).
 

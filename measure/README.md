@@ -62,7 +62,7 @@ The commands and their figures are listed below.
 | Command     | Arguments                                                                                          | Figures                                                                                                             |
 | ----------- | -------------------------------------------------------------------------------------------------- | ------------------------------------------------------------------------------------------------------------------- |
 | `tran-gain` | `FILE --freq F --vemf V --start T --periods N`                                                     | `gain_db`, `imbalance_db`                                                                                           |
-| `blocker`   | `FILE --freq F --base FB --starts T1 T2 --length L [--limit DB] [--ac FILE --vemf V]`              | `imbalance_db`, `window_delta_db`, with `--ac` also `move_p_db`, `move_n_db`, `path_move_db`                        |
+| `blocker`   | `FILE --freq F --base FB --starts T1 T2 --length L [--limit DB] [--ac FILE --vemf V] [--onset T0]` | `imbalance_db`, `imbalance_settled_db`, `window_delta_db`, with `--onset` also `imbalance_onset_db`, `onset_worst_ns`, with `--ac` also `move_p_db`, `move_n_db`, `path_move_db` |
 | `twotone`   | `FILE1 FILE2 ... --pin P1 P2 ... --f1 F1 --f2 F2 --base FB --starts T1 T2 --length L [--limit DB]` | `iip3_dbm`, `iip3_p_dbm`, `iip3_n_dbm`, `im3_slope`, `iip2_cs_dbm`, `im2_cs_slope`, `im2_cs_dbc`, `window_delta_db` |
 | `noise`     | `FILE --freq F [--source R] [--cancel DIFFERENTIAL SINGLE]`                                        | `nf_db`, with `--cancel` also `cg_cancel_db`, `cg_share_pct`                                                        |
 | `sim`       | `TEMPLATE [--netlist FILE] [--header FILE] [--gates CSV]` (section 4)                              | every figure that the deck printed                                                                                  |
@@ -72,7 +72,7 @@ The figures are defined as follows.
 | Figure            | Definition                                                                                                                                        |
 | ----------------- | ------------------------------------------------------------------------------------------------------------------------------------------------- |
 | `gain_db`         | 20*log10(abs(Ip - In) / (Vemf / 100 ohm)) at `--freq`                                                                                             |
-| `imbalance_db`    | abs(20*log10(abs(Ip) / abs(In))), for `blocker` in the second window                                                                              |
+| `imbalance_db`    | abs(20*log10(abs(Ip) / abs(In))), for `blocker` in the second window, or with `--onset` the worst of that and every window from T0 to the first |
 | `window_delta_db` | for `blocker` the larger change of imbalance and of differential gain between the windows, for `twotone` the largest change of an intercept       |
 | `move_p_db`       | 20*log10(abs(Ip) / (Vemf * abs(Ip,ac))) at `--freq` in the second window                                                                          |
 | `move_n_db`       | the same for In                                                                                                                                   |
