@@ -690,14 +690,17 @@ Stretch noise figure       met           4.37 dB at tt         failure note 1.22
 13. Bench run time
 ==================
 
-The whole of ``.ci/run`` took 29.7 minutes on 8 cores with 147 minutes of
-CPU time (clean clone at commit b898bde, with other runs sharing the
-machine). The model bench takes about 4 minutes per corner, most of it the
-three transistor transients, and the fault check 8.7 minutes, because
-signoff reruns each fault's row on one core. The blocker bench takes about 8 minutes
-per corner on the extracted core against 1.3 minutes on the schematic,
-because the extraction adds several hundred coupling capacitors. The
-analog configuration ``signoff/lna_core.toml`` takes about 10 s.
+The whole of ``.ci/run`` took 25.0 minutes on 8 cores with 111 minutes of
+CPU time (clean clone at commit f4c8205, with the mismatch, curves and
+blocker sweep runs sharing the machine). The spec check of
+``signoff/kosbal.toml`` took 1449 s, and the fault check 5 s, because both
+circuit faults are now caught on short benches. The model bench takes
+about 4 minutes per corner, most of it the three transistor transients.
+The blocker bench takes about 10 minutes per corner on the extracted core
+against 1.5 minutes on the schematic, because the extraction gives every
+finger its own device (158 MOS instances in ``lna_core`` in place of
+four). The analog configuration ``signoff/lna_core.toml`` takes about
+10 s.
 
 14. Not run
 ===========

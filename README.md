@@ -43,56 +43,66 @@ and the other three cells run from its output `vddf`.
 ## 2. Results
 
 The figures below were made by `signoff run signoff/kosbal.toml` when
-`.ci/run` ran on a clean clone on 2026-12-23 (commit b898bde). The view
-"extracted" is the drawn `lna_core` from its extraction with the bias cells
-as schematics, "transistors" marks the rows that the specification states
-for the whole circuit, and "model" the Verilog-A model fitted at the same
-corner. Note that signoff itself prints "on the schematic" for every row of
-that run, because the bias cells stay schematics (pending row
-`view_label`). The table gives the worst corner of each row. The run's
-verdict was `SIGNOFF PASS`, with its two planted circuit faults caught, and
-the stretch noise figure is printed as missed. The datasheet,
-`doc/datasheet.rst`, gives every figure with its source, the curves and the
-area.
+`.ci/run` ran on a clean clone on 2026-12-24 (commit f4c8205). The view
+"extracted" is the drawn `lna_core` from its extraction with the other
+cells as schematics, "transistors" marks the rows that the specification
+states for the whole circuit, and "model" the Verilog-A model fitted at the
+same corner. signoff itself prints "on the schematic" for every row of that
+run. It marks a bench so while any of its cells is simulated from its
+schematic, and names those cells in its note, and the bias cells and the
+supply filter are not drawn yet. The table gives the worst corner of each
+row. The run's verdict was `SIGNOFF PASS`, with its two planted circuit
+faults caught, and the stretch noise figure is printed as missed. The
+datasheet, `doc/datasheet.rst`, gives every figure with its source, the
+curves and the area.
 
 | Row | Figure | Limit | Worst corner | View |
 |---|---|---|---|---|
-| band | 0.66 dB deviation over 0.4 to 2.5 GHz | at most 1.0 dB | ss_hot | extracted |
-| s11 | -10.82 dB | at most -9 dB | ss_hot | extracted |
-| nf | 5.16 dB at 1 GHz | at most 5.5 dB | ss_hot | extracted |
-| nf_stretch | 4.35 dB (missed) | at most 4.0 dB, tt | tt | extracted |
-| nf_rg (project row) | 5.24 dB, drawn gate resistance added | at most 5.5 dB | ss_hot | extracted |
-| blocker_imbalance | 0.53 dB | at most 1.0 dB | ff_cold | extracted |
-| iip3 | +6.08 dBm | at least -5 dBm | ss_cold | extracted |
-| iip3_stretch | +7.21 dBm | at least +4 dBm, tt | tt | extracted |
-| iip2_cs (project row) | +16.39 dBm | at least +16 dBm | ff_cold | extracted |
-| servo_pm | 73.2 deg | at least 60 deg | ss_cold | extracted |
-| power | 4.13 mW | at most 8.5 mW, tt | tt | transistors, extracted |
-| function_tt | 4.10 dB | at least 3.0 dB, tt | tt | transistors, extracted |
-| function | 3.34 dB | at least 3.0 dB | ss_hot | transistors, extracted |
-| startup | 15.4 mV | at most 50 mV | ff_hot | transistors, extracted |
-| balance_mismatch | 0.587 dB, 30 seeds | at most 1.0 dB | tt | extracted |
-| psr_0g4, psr_1g, psr_2g5 (project rows) | -5.70, -5.57, -4.98 dB | at most -4 dB | ff_cold | extracted |
-| model_gain | 0.0127 dB between model and transistors | at most 0.5 dB | ff_cold | model against extracted |
-| model_function (project row) | 3.34 dB, the model's gain at 1 GHz | at least 3.0 dB | ss_hot | model |
+| band | 0.65 dB deviation over 0.4 to 2.5 GHz | at most 1.0 dB | ss_hot | extracted |
+| s11 | -10.81 dB | at most -9 dB | ss_hot | extracted |
+| nf | 5.19 dB at 1 GHz | at most 5.5 dB | ss_hot | extracted |
+| nf_stretch | 4.37 dB (missed) | at most 4.0 dB, tt | tt | extracted |
+| nf_rg (project row) | 5.27 dB, drawn gate resistance added | at most 5.5 dB | ff_hot | extracted |
+| blocker_imbalance | 0.71 dB, from the blocker's onset | at most 1.0 dB | ff_cold | extracted |
+| blocker_budget (project row) | 0.71 dB | at most 0.8 dB | ff_cold | extracted |
+| iip3 | +5.96 dBm | at least -5 dBm | ss_cold | extracted |
+| iip3_stretch | +7.09 dBm | at least +4 dBm, tt | tt | extracted |
+| iip2_cs (project row) | +16.30 dBm | at least +16 dBm | ff_cold | extracted |
+| servo_pm | 74.1 deg | at least 60 deg | ff_cold | extracted |
+| servo_margin (project row) | 55.7 mV | at least 50 mV | ss_cold | extracted |
+| power | 4.09 mW | at most 8.5 mW, tt | tt | transistors, extracted |
+| function_tt | 4.02 dB | at least 3.0 dB, tt | tt | transistors, extracted |
+| function | 3.26 dB | at least 3.0 dB | ss_hot | transistors, extracted |
+| startup | 5.8 mV | at most 50 mV | ss_cold | transistors, extracted |
+| balance_mismatch | 0.778 dB, 30 seeds | at most 1.0 dB | tt | extracted |
+| balance_1g (project row) | 0.62 dB | at most 1.0 dB | ss_hot | extracted |
+| psr_0g4, psr_1g, psr_2g5 (project rows) | -11.75, -17.51, -23.91 dB | at most -8, -15, -15 dB | ff_cold, ff_cold, ss_cold | extracted |
+| model_gain | 0.0155 dB between model and transistors | at most 0.5 dB | ff_cold | model against extracted |
+| model_function (project row) | 3.26 dB, the model's gain at 1 GHz | at least 3.0 dB | ss_hot | model |
 
 The model bench also prints the model's IIP3 and differential IIP2 at 1.0
-and 1.1 GHz beside the transistors': +5.95 to +9.06 dBm against +6.08 to
-+8.49 dBm, and +17.15 to +22.00 dBm against +16.79 to +21.30 dBm over the
+and 1.1 GHz beside the transistors': +5.83 to +8.89 dBm against +5.96 to
++8.38 dBm, and +17.33 to +22.74 dBm against +16.96 to +21.98 dBm over the
 locked corners (*KOSBAL Design Note*, section 10). The long records of the
-model with their transistor points are in `doc/records/`.
+model with their transistor points are in `doc/records/`. They were made on
+the circuit before the supply filter, the new servo and the shorter R3, and
+were not run again.
 
-Every row at every locked corner, on the schematic and on the extracted
-core side by side, and every row at the eight crossing corners of the
-verification plan (`make crossings`, extracted core) are in the *KOSBAL
-Design Note*, section 9, with the runs named there. At the crossings every
-row of the specification is met; the project's iip2_cs reads +15.84 dBm at
-ss, 1.14 V, -40 C with bcs passives and stays pending. The drawn core alone
-is signed off by `signoff run signoff/lna_core.toml` (kind analog: the kit's
-KLayout DRC, LVS by Magic and netgen, extraction, and its input conductance
-at 1 GHz, and the planted layout fault), whose verdict in the same run was
-`SIGNOFF PASS`, with an area of 77,946 um2. What is not met or not built yet is listed in
-`signoff/pending`, which CI prints.
+Every row at every locked corner (`make locked`, extracted part) and at the
+eight crossing corners of the verification plan (`make crossings`) on the
+extracted core, and the mismatch runs of the blocker, twotone and servo
+benches (`make mismatch`, schematic), are in the *KOSBAL Design Note*,
+section 9, with the runs named there. At the crossings every row of the
+specification is met. The project's iip2_cs reads +15.68 dBm at ss,
+1.14 V, -40 C with bcs passives, and blocker_budget 0.89 dB at ff, 1.26 V,
+-40 C with wcs passives, and both stay pending. Under mismatch the blocker
+figure exceeds 1 dB for some seeds at ff_cold and at that crossing
+(pending). The drawn core alone is signed off by
+`signoff run signoff/lna_core.toml` (kind analog: the kit's KLayout DRC, LVS
+by Magic and netgen, extraction, and its input conductance at 1 GHz, and
+the planted layout fault), whose verdict in the same run was
+`SIGNOFF PASS`, with an area of 77,946 um2. What is not met or not built
+yet is listed in `signoff/pending`, which CI prints.
 
 ## 3. Commands
 
