@@ -77,8 +77,8 @@ def run_blocker(args):
         "window_delta_db":      delta,
     }
 
-    # From the blocker's step on, every window up to the first settled one
-    # is judged too, and the row takes the worse of the two figures.
+    # From the end of the blocker's edge on, every window up to the first
+    # settled one is judged too, and the row takes the worse figure.
     if args.onset is not None:
         onset, worst_at = _onset_imbalance(time, current_p, current_n, args, periods)
         figures.update(
@@ -817,8 +817,8 @@ def build_parser():
     blocker.add_argument("--vemf", type=_value,
                          help="wanted tone EMF amplitude (V), with --ac")
     blocker.add_argument("--onset", type=_value,
-                         help="blocker step (s): every window from here to the "
-                              "first settled one is judged too")
+                         help="end of the blocker's edge (s): every window from here "
+                              "to the first settled one is judged too")
     blocker.set_defaults(run=run_blocker)
 
     twotone = commands.add_parser(
