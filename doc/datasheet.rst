@@ -164,7 +164,7 @@ Run               Command                       Run folder              Written 
 Locked            ``make locked``, extracted    build/locked/extracted  2026-12-24 01:30  extracted core
                   part
 Crossings         ``make crossings``            build/crossings         2026-12-24 01:33  extracted core
-Mismatch          ``make mismatch               build/mismatch          MISMATCH_TIME  schematic
+Mismatch          ``make mismatch               build/mismatch          2026-12-24 02:06  schematic
                   VIEW=schematic``
 Sign-off          ``signoff run`` in CI,        commit f4c8205          2026-12-24        extracted core
                   clean clone
@@ -330,7 +330,30 @@ at ss_hot and 1.126 dB at ss_cold, where the small-signal imbalance
 without mismatch is 0.62 and 0.57 dB. One seed at ss_cold (sample 4) gave
 a false operating point in that run (vb3 at -2.08 V), and reads 79 dB.
 
-MISMATCH_PARAGRAPH
+The mismatch run repeats the blocker, twotone and servo benches over the
+same 30 seeds at tt, ff_cold and ff_hv_cold_wcs on the schematic. Its
+figures are given in the next table as the nominal run, the mean, the
+standard deviation and the worst seed.
+
+==================  ==============  =======  =====  =====  ============
+Figure              Corner          Nominal  Mean   Sigma  Worst (seed)
+==================  ==============  =======  =====  =====  ============
+blocker, dB         tt              0.425    0.470  0.201  0.890 (30)
+blocker, dB         ff_cold         0.755    0.772  0.287  1.331 (30)
+blocker, dB         ff_hv_cold_wcs  0.915    0.938  0.288  1.476 (30)
+iip2_cs, dBm        tt              17.29    17.29  0.348  16.09 (19)
+iip2_cs, dBm        ff_cold         16.29    16.19  0.153  15.77 (19)
+iip2_cs, dBm        ff_hv_cold_wcs  17.28    17.22  0.284  16.07 (19)
+csd error, mV       tt              -3.14    -2.51  5.06   -13.49 (27)
+csd error, mV       ff_cold         -1.82    -1.14  5.22   -12.20 (27)
+csd error, mV       ff_hv_cold_wcs  -3.54    -2.85  5.24   -14.12 (27)
+servo_pm, deg       ff_cold         74.29    74.26  0.409  73.47 (7)
+==================  ==============  =======  =====  =====  ============
+
+Every seed holds the blocker figure within 1 dB at tt, but 6 of the 30
+seeds miss it at ff_cold and 13 at ff_hv_cold_wcs, and 5 seeds put
+iip2_cs below +16 dBm at ff_cold. The servo's phase margin and the csd
+error hold at every seed (*KOSBAL Design Note*, section 9.3).
 
 5. Power and supply rejection
 =============================
@@ -543,8 +566,10 @@ iip2_cs at one crossing  +15.68 dBm at ss_lv_cold_bcs, unmet (*KOSBAL        at 
                          +16.30 dBm or more.
 Blocker budget at one    0.888 dB at ff_hv_cold_wcs from the onset, 0.760    at most 0.8 dB,
 crossing                 dB settled (*KOSBAL Failures*, note 1.21).          project row
-Blocker under mismatch   The blocker figure exceeds 1 dB for some of the 30  every seed within
-                         seeds at ff_cold and ff_hv_cold_wcs (mismatch run,  1 dB, design plan
+Blocker under mismatch   The blocker figure exceeds 1 dB for 6 of the 30     every seed within
+                         seeds at ff_cold (1.33 dB worst) and 13 at          1 dB, design plan
+                         ff_hv_cold_wcs (1.48 dB), and iip2_cs falls to
+                         +15.77 dBm for one seed at ff_cold (mismatch run,
                          schematic, section 4.5).
 Balance at the ss        The worst of 30 seeds is 1.126 dB at ss_cold and    the row is judged at
 corners                  1.013 dB at ss_hot, and one seed at ss_cold gave a  tt (0.778 dB)

@@ -412,7 +412,12 @@ of every cell (``VIEW=schematic``), because the blocker bench takes about
 10 minutes a seed on the extracted core. The nominal runs of the two views
 agree within 0.05 dB on the blocker figure at these corners. The rows of
 ``mismatch/kosbal.toml`` hold every seed to the limit of the sign-off row
-it repeats, and the table below is generated from the run.
+it repeats, and the table below is generated from the run (build/mismatch,
+written 2026-12-24 02:06 UTC). Every seed holds the blocker figure within
+1 dB at tt, but 6 seeds miss at ff_cold and 13 at the cold wcs crossing,
+where the nominal figure is already 0.75 and 0.91 dB, and 5 seeds put
+iip2_cs below +16 dBm at ff_cold. The servo's margin, phase margin and
+csd error hold at every seed. These misses stay in the pending list.
 
 .. include:: mismatch.rst
 
