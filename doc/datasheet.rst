@@ -169,7 +169,7 @@ Mismatch          ``make mismatch               build/mismatch          2026-12-
 Sign-off          ``signoff run`` in CI,        commit f4c8205          2026-12-24        extracted core
                   clean clone
 Curves            ``make curves``               build/curves            2026-12-24 01:33  extracted core
-Blocker sweep     ``make blocker-sweep``        build/blocker_sweep     SWEEP_TIME  extracted core
+Blocker sweep     ``make blocker-sweep``        build/blocker_sweep     2026-12-24 02:21  extracted core
 Records           ``make records``              build/records           2026-12-23 16:42  model and
                                                                                           extracted core
 ================  ============================  ======================  ================  ==============
@@ -420,12 +420,9 @@ picture.
    0.1 to 4.5 GHz at the thirteen corners, with 1 GHz dotted and the
    5.5 dB limit dashed. The specification sets the limit at 1 GHz, and the
    noise figure rises towards both band edges. The highest value at the
-   sweep's points inside the band is 5.51 dB at 2.24 GHz at ss_lv_hot_bcs
-   (ss, 1.14 V, 105 C, bcs passives), where 1 GHz reads 5.36 dB. The
-   sweep has 20 points a decade, and its next point, 2.51 GHz, lies just
-   outside the band. Interpolated at 2.5 GHz as the noise bench
-   interpolates at 1 GHz, the same crossing reads 5.56 dB, a figure
-   worked out from the run's spectrum that is not in the CSV. Curves run
+   sweep's points inside the band is 5.54 dB at ss_lv_hot_bcs (ss,
+   1.14 V, 105 C, bcs passives), where 1 GHz reads 5.39 dB (the CSV's
+   nf_band_max_db). The sweep has 20 points a decade. Curves run
    (``make curves``, build/curves, written 2026-12-24 01:33 UTC),
    extracted core.
 
@@ -433,15 +430,17 @@ picture.
    :width: 70 %
 
    Figure 4. Output imbalance ``20 log10(|Ip| / |In|)`` at 1 GHz with a
-   -40 dBm tone against the level of a blocker at 1.7 GHz, at tt and
-   ff_cold, with each corner's small-signal imbalance dotted and the 1 dB
-   limit, which applies at -10 dBm, dashed. At -5 dBm the common-gate
-   devices leave saturation at the blocker's peaks, and the smallest VDS of
-   M1 is -0.117 V at tt and -0.050 V at ff_cold (blocker.vds1_min_v as
-   printed in the run), so that point lies outside the blocker level that
-   the specification states. Blocker
-   sweep run (``make blocker-sweep``, build/blocker_sweep, written
-   2026-12-23 13:52 UTC), extracted core.
+   -40 dBm tone against the level of a blocker at 1.7 GHz, in the settled
+   windows, at tt and ff_cold, with each corner's small-signal imbalance
+   dotted and the 1 dB limit, which applies at -10 dBm, dashed. The row's
+   figure, the worse of the onset and settled windows, is the CSV's
+   imbalance_db column (0.383 dB at tt and 0.709 dB at ff_cold at
+   -10 dBm). At -5 dBm the common-gate devices leave saturation at the
+   blocker's peaks, and the smallest VDS of M1 is -0.123 V at tt and
+   -0.060 V at ff_cold (blocker.vds1_min_v as printed in the run), so that
+   point lies outside the blocker level that the specification states.
+   Blocker sweep run (``make blocker-sweep``, build/blocker_sweep, written
+   2026-12-24 02:21 UTC), extracted core.
 
 .. figure:: lna_core_layout.png
    :width: 60 %

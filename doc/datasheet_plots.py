@@ -325,8 +325,12 @@ def read_blocker_sweep(run_folder, corners, levels):
             move_p = printed(figures, "move_p_db", folder)
             move_n = printed(figures, "move_n_db", folder)
             signed = small_signal + move_p - move_n
+            # The moves are those of the settled windows. A bench that also
+            # judges the blocker's onset prints the settled figure apart, and
+            # its imbalance_db is the worse of the two.
             magnitude = printed(figures, "imbalance_db", folder)
-            agree("imbalance_db", abs(signed), magnitude, folder)
+            settled = figures.get("imbalance_settled_db", magnitude)
+            agree("imbalance_db", abs(signed), settled, folder)
             points.append({
                 "level_dbm":       level,
                 "imbalance_db":    magnitude,

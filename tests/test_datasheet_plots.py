@@ -238,6 +238,28 @@ def test_blocker_imbalance_that_disagrees_with_the_moves_fails(tmp_path):
         datasheet_plots.read_blocker_sweep(sweep, ["tt"], [-10.0])
 
 
+def test_blocker_onset_figure_kept_and_settled_checked(tmp_path):
+    sweep = write_sweep(tmp_path / "sweep", ["tt"], [-10.0])
+    log = sweep / "spec" / "blocker" / "tt_blocker_dbm_-10.0" / "command.log"
+    text = log.read_text()
+    settled = text.split("imbalance_db = ")[1].split("\n")[0]
+    log.write_text(text.replace(f"imbalance_db = {settled}", "imbalance_db = 0.9000")
+                   + f"imbalance_settled_db = {settled}\nimbalance_onset_db = 0.9000\n")
+
+    point = datasheet_plots.read_blocker_sweep(sweep, ["tt"], [-10.0])["tt"][0]
+    assert point["imbalance_db"] == pytest.approx(0.9)
+    assert abs(point["signed_db"]) == pytest.approx(float(settled), abs=3e-4)
+
+
+def test_blocker_settled_figure_that_disagrees_fails(tmp_path):
+    sweep = write_sweep(tmp_path / "sweep", ["tt"], [-10.0])
+    log = sweep / "spec" / "blocker" / "tt_blocker_dbm_-10.0" / "command.log"
+    log.write_text(log.read_text() + "imbalance_settled_db = 0.9000\n")
+
+    with pytest.raises(ValueError, match="imbalance_db is"):
+        datasheet_plots.read_blocker_sweep(sweep, ["tt"], [-10.0])
+
+
 def test_source_notes_name_run_date_and_view(tmp_path, capsys):
     curves = write_run(tmp_path / "curves", ["tt"])
     sweep = write_sweep(tmp_path / "sweep", ["tt"], [-25.0, -10.0])
