@@ -166,7 +166,7 @@ Locked            ``make locked``, extracted    build/locked/extracted  2026-12-
 Crossings         ``make crossings``            build/crossings         2026-12-24 01:33  extracted core
 Mismatch          ``make mismatch               build/mismatch          2026-12-24 02:06  schematic
                   VIEW=schematic``
-Sign-off          ``signoff run`` in CI,        commit f4c8205          2026-12-24        extracted core
+Sign-off          ``signoff run`` in CI,        commit 8ba90cf          2026-12-24        extracted core
                   clean clone
 Curves            ``make curves``               build/curves            2026-12-24 01:33  extracted core
 Blocker sweep     ``make blocker-sweep``        build/blocker_sweep     2026-12-24 02:21  extracted core
@@ -447,7 +447,7 @@ picture.
 
    Figure 5. The drawn ``lna_core``, 245.81 um by 317.1 um, rendered by
    ``make layout-png`` from the GDS that ``make layout`` writes. The
-   drawing is the one signed off in the CI run at commit f4c8205. The MIM
+   drawing is the one signed off in the CI run at commit 8ba90cf. The MIM
    plates, 35,500 um2 by the count of section 3, cover close to half of
    its area.
 

@@ -695,11 +695,10 @@ Stretch noise figure       met           4.37 dB at tt         failure note 1.22
 13. Bench run time
 ==================
 
-The whole of ``.ci/run`` took 25.0 minutes on 8 cores with 111 minutes of
-CPU time (clean clone at commit f4c8205, with the mismatch, curves and
-blocker sweep runs sharing the machine). The spec check of
-``signoff/kosbal.toml`` took 1449 s, and the fault check 5 s, because both
-circuit faults are now caught on short benches. The model bench takes
+The whole of ``.ci/run`` took 16.1 minutes on 8 cores with 112 minutes of
+CPU time (clean clone at commit 8ba90cf, nothing else running). The spec
+check of ``signoff/kosbal.toml`` took 919 s, and the fault check 4 s,
+because both circuit faults are now caught on short benches. The model bench takes
 about 4 minutes per corner, most of it the three transistor transients.
 The blocker bench takes about 10 minutes per corner on the extracted core
 against 1.5 minutes on the schematic, because the extraction gives every

@@ -43,7 +43,7 @@ and the other three cells run from its output `vddf`.
 ## 2. Results
 
 The figures below were made by `signoff run signoff/kosbal.toml` when
-`.ci/run` ran on a clean clone on 2026-12-24 (commit f4c8205). The view
+`.ci/run` ran on a clean clone on 2026-12-24 (commit 8ba90cf). The view
 "extracted" is the drawn `lna_core` from its extraction with the other
 cells as schematics, "transistors" marks the rows that the specification
 states for the whole circuit, and "model" the Verilog-A model fitted at the
